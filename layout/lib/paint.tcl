@@ -1,0 +1,76 @@
+# ============================================================================
+# paint.tcl : rectangle, label and port helpers for Magic
+# ============================================================================
+
+namespace eval paint {
+    variable next_port 1
+}
+
+# Coordinates are um; Magic is driven in internal units of one grid step.
+proc paint::units {value} {
+    set step [kit::rule grid]
+    return [expr {int(round($value / $step))}]
+}
+
+proc paint::snap {value} {
+    set step [kit::rule grid]
+    return [expr {round($value / $step) * $step}]
+}
+
+proc paint::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "paint: empty $layer rectangle ($x1 $y1 $x2 $y2)"
+    }
+    box values [units $x1] [units $y1] [units $x2] [units $y2]
+    paint $layer
+}
+
+# Stretch a box along its longer side until it holds the given area
+proc paint::grow_to_area {box area} {
+    lassign $box x1 y1 x2 y2
+    set w [expr {$x2 - $x1}]
+    set h [expr {$y2 - $y1}]
+    if {$w * $h >= $area} { return $box }
+    if {$w >= $h} {
+        set extra [snap [expr {($area / $h - $w) / 2.0 + [kit::rule grid]}]]
+        return [list [expr {$x1 - $extra}] $y1 [expr {$x2 + $extra}] $y2]
+    }
+    set extra [snap [expr {($area / $w - $h) / 2.0 + [kit::rule grid]}]]
+    return [list $x1 [expr {$y1 - $extra}] $x2 [expr {$y2 + $extra}]]
+}
+
+proc paint::erase_rect {layer x1 y1 x2 y2} {
+    box values [units $x1] [units $y1] [units $x2] [units $y2]
+    erase $layer
+}
+
+# Ring of given width whose outer edge is the box x1 y1 x2 y2
+proc paint::ring {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+proc paint::port {name layer x1 y1 x2 y2} {
+    variable next_port
+    box values [units $x1] [units $y1] [units $x2] [units $y2]
+    label $name c $layer
+    magic::port make $next_port
+    incr next_port
+}
+
+proc paint::new_cell {name} {
+    variable next_port
+    set next_port 1
+    load $name -silent
+    select top cell
+    erase
+    box values 0 0 0 0
+}
+
+proc paint::write_gds {name folder} {
+    file mkdir $folder
+    select top cell
+    gds write [file join $folder $name.gds]
+}

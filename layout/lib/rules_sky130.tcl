@@ -1,0 +1,58 @@
+# ============================================================================
+# rules_sky130.tcl : SKY130 rule values used by the primitives
+# ============================================================================
+
+# Values are in um, from the SKY130 periphery rules. Magic draws contacts as
+# the cut (licon, mcon) or as the cut with its metal surround (via1, via2).
+
+set kit_rules {
+    tech                sky130A
+    grid                0.005
+
+    diff_width          0.15
+    diff_space          0.27
+    gate_width_min      0.42
+    gate_length_min     0.15
+    poly_width          0.15
+    poly_space          0.21
+    poly_endcap         0.13
+    poly_diff_space     0.075
+    diff_past_poly      0.25
+
+    licon_size          0.17
+    licon_space         0.17
+    licon_gate_space    0.055
+    licon_diff_encl     0.04
+    licon_diff_encl_end 0.06
+    licon_tap_encl_end  0.12
+    licon_poly_encl     0.05
+    licon_poly_encl_end 0.08
+    pc_diff_space       0.19
+
+    li_width            0.17
+    li_space            0.17
+    li_licon_encl_end   0.08
+
+    mcon_size           0.17
+    mcon_space          0.19
+    m1_width            0.14
+    m1_space            0.14
+    m1_mcon_encl        0.03
+    m1_mcon_encl_end    0.06
+    m1_area             0.083
+
+    via1_size           0.26
+    via1_space          0.06
+    m2_width            0.14
+    m2_space            0.14
+
+    tap_nwell_space     0.13
+    ndiff_nwell_space   0.34
+    nwell_width         0.84
+    nwell_pdiff_encl    0.18
+    nwell_ntap_encl     0.18
+
+    dnwell_width        3.0
+    dnwell_nwell_encl   0.4
+    dnwell_hole_encl    1.03
+}
