@@ -14,7 +14,9 @@ xdut S D G W switch_test_main
 dc VS 0.65 1.15 0.01
 let ron = 0.005 / abs(i(VDS))
 let ron_worst = vecmax(ron)
+meas dc ron_vcm find ron at=0.9
 echo "ron_max = $&ron_worst"
+echo "ron_vcm = $&ron_vcm"
 .endc
 
 .end

@@ -6,7 +6,7 @@ set here [file dirname [file normalize [info script]]]
 foreach name {CELL KIT OUT} {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "build: environment variable $name is not set"
-        quit -noprompt
+        flush stderr
         exit 1
     }
 }
@@ -24,7 +24,11 @@ if {[catch {
             source $file
         }
     }
-    source [file join $here cells $env(CELL).tcl]
+    set cell_dir [file join $here cells]
+    if {[info exists env(CELL_DIR)] && $env(CELL_DIR) ne ""} {
+        set cell_dir $env(CELL_DIR)
+    }
+    source [file join $cell_dir $env(CELL).tcl]
     paint::new_cell $env(CELL)
     build_cell
     select top cell
@@ -35,7 +39,7 @@ if {[catch {
     puts "build: $env(CELL) written, Magic DRC errors: $errors"
 } message]} {
     puts stderr "build: $env(CELL): $message\n$::errorInfo"
-    quit -noprompt
+    flush stderr
     exit 1
 }
 quit -noprompt

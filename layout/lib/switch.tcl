@@ -171,7 +171,7 @@ proc prim::switch {args} {
     set hx1 [expr {$tap_x1 - $margin}]
     set hx2 [expr {$xtot + $margin}]
     set hy1 [expr {$bar_bot - $margin}]
-    set hy2 [expr {$W + $endcap + $margin}]
+    set hy2 [expr {max($W + $endcap, $src_top) + $margin}]
     set ring [expr {[kit::rule dnwell_hole_encl] + [kit::rule dnwell_nwell_encl] + 0.02}]
     set dn [kit::rule dnwell_hole_encl]
     paint::rect dnwell [expr {$hx1 - $dn}] [expr {$hy1 - $dn}] [expr {$hx2 + $dn}] [expr {$hy2 + $dn}]

@@ -1,0 +1,44 @@
+# ============================================================================
+# Makefile : layouts, views and tests of eupsamplecells
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+KIT      ?= sky130
+MAGIC    ?= magic
+TCLSH    ?= tclsh
+SIGNOFF  ?= signoff
+
+export PDK_ROOT
+
+CELLS    := $(basename $(notdir $(wildcard layout/cells/*.tcl)))
+GDS      := $(CELLS:%=build/gds/%.gds)
+LIB      := $(wildcard layout/lib/*.tcl) layout/build.tcl
+RUNS     := primitives
+
+.PHONY: all gds test signoff clean
+.DELETE_ON_ERROR:
+
+all: gds
+
+gds: $(GDS)
+
+# One Magic process per cell
+build/gds/%.gds: layout/cells/%.tcl $(LIB)
+	@mkdir -p build/gds build/log
+	CELL=$* KIT=$(KIT) OUT=$(@D) $(MAGIC) -dnull -noconsole -rcfile /dev/null \
+	    layout/build.tcl > build/log/$*.build.log 2>&1 || \
+	    { cat build/log/$*.build.log; exit 1; }
+	@grep '^build:' build/log/$*.build.log
+
+# Own tests, then every sign-off run
+test: gds
+	$(TCLSH) tests/run.tcl
+	$(MAKE) --no-print-directory signoff
+
+signoff: gds
+	@for run in $(RUNS); do \
+	    $(SIGNOFF) run signoff/$$run.toml || exit 1; \
+	done
+
+clean:
+	rm -rf build

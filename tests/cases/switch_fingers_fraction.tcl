@@ -1,0 +1,7 @@
+# ============================================================================
+# switch_fingers_fraction.tcl : switch with a fractional finger count, must fail
+# ============================================================================
+
+proc build_cell {} {
+    prim::switch -width 1.0 -length 0.15 -fingers 2.5
+}
