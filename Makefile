@@ -15,7 +15,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LIB      := $(wildcard layout/lib/*.tcl) layout/build.tcl
 RUNS     := primitives
 
-.PHONY: all gds test signoff clean
+.PHONY: all gds test signoff clean check-ring
 .DELETE_ON_ERROR:
 
 all: gds
@@ -39,6 +39,15 @@ signoff: gds
 	@for run in $(RUNS); do \
 	    $(SIGNOFF) run signoff/$$run.toml || exit 1; \
 	done
+
+# Guard ring closure, read back from the built layout
+RING_CELL ?= ring_test
+
+check-ring: build/gds/$(RING_CELL).gds
+	@mkdir -p build/log
+	RING_CELL=$(RING_CELL) KIT=$(KIT) $(MAGIC) -dnull -noconsole -rcfile /dev/null \
+	    checks/ring_closure.tcl > build/log/$(RING_CELL).ring_closure.log 2>&1; \
+	    status=$$?; grep '^ring_closure:' build/log/$(RING_CELL).ring_closure.log; exit $$status
 
 clean:
 	rm -rf build

@@ -98,6 +98,17 @@ proc magic_build {cell {cell_dir ""} {kit sky130}} {
     return [list $code $output]
 }
 
+# Magic build that must stop with a message naming the bad parameter
+proc build_refused {cell cell_dir pattern} {
+    lassign [magic_build $cell $cell_dir] code output
+    if {$code == 0} {
+        error "the generator accepted the bad parameter"
+    }
+    if {![regexp -- $pattern $output]} {
+        error "message does not name the parameter: [lindex [split $output \n] end]"
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Suites
 # ----------------------------------------------------------------------------

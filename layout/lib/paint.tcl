@@ -39,6 +39,20 @@ proc paint::grow_to_area {box area} {
     return [list $x1 [expr {$y1 - $extra}] $x2 [expr {$y2 + $extra}]]
 }
 
+# Box grown on every side; a negative distance shrinks it
+proc paint::grow {box distance} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $distance}] [expr {$y1 - $distance}] \
+                 [expr {$x2 + $distance}] [expr {$y2 + $distance}]]
+}
+
+# Bounding box of everything drawn so far in the cell
+proc paint::extent {} {
+    select top cell
+    set step [kit::rule grid]
+    return [lmap value [box values] {expr {$value * $step}}]
+}
+
 proc paint::erase_rect {layer x1 y1 x2 y2} {
     box values [units $x1] [units $y1] [units $x2] [units $y2]
     erase $layer

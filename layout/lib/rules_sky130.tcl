@@ -55,4 +55,6 @@ set kit_rules {
     dnwell_width        3.0
     dnwell_nwell_encl   0.4
     dnwell_hole_encl    1.03
+
+    nwell_dnwell_space  4.5
 }

@@ -13,15 +13,7 @@ foreach {cell pattern} {
     switch_body_unknown     {switch: unknown body 'nwell'}
     switch_width_text       {switch: width 'abc' is not a number}
 } {
-    case $cell [list apply {{cell cases pattern} {
-        lassign [magic_build $cell $cases] code output
-        if {$code == 0} {
-            error "the generator accepted the bad parameter"
-        }
-        if {![regexp -- $pattern $output]} {
-            error "message does not name the parameter: [lindex [split $output \n] end]"
-        }
-    }} $cell $cases $pattern]
+    case $cell [list build_refused $cell $cases $pattern]
 }
 
 # Exactly at the kit minimum the cell builds clean

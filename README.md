@@ -19,7 +19,11 @@ The flow needs Magic, Netgen, ngspice, KLayout, tclsh with tcllib, and the SKY13
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list, which is not a sign-off. Figures that are not met yet, and parts that are not built yet, are listed a row each in `signoff/pending`, which CI prints.
 
-## 3. Layout of the repository
+## 3. Own checks
+
+`make check-ring` builds `ring_test` and reads its layout back in Magic. It fails when the tap diffusion or the metal 1 of any guard ring in the cell does not form one closed loop around the ring's inner box, which extraction and LVS cannot see because a cut ring is still one net. `make check-ring RING_CELL=NAME` checks another cell that `guard_ring` has drawn.
+
+## 4. Layout of the repository
 
 The folders follow the flow from source to sign-off.
 
@@ -30,6 +34,7 @@ The folders follow the flow from source to sign-off.
 | `layout/cells/` | test cells and blocks, one generator a file |
 | `cells/` | hand-written schematics, one subcircuit a file |
 | `benches/` | ngspice decks and their post scripts |
+| `checks/` | own layout checks |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `docs/` | review table and reports |
 | `tests/` | test runner, suites, cases, fixtures, planted faults and the misses list |
