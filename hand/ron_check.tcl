@@ -34,10 +34,12 @@ proc ronhand::figure {text name} {
 # Simulation
 # ----------------------------------------------------------------------------
 
-proc ronhand::header {corner temp} {
+proc ronhand::header {corner temp {cell ""}} {
     variable root
-    variable cell
     global env
+    if {$cell eq ""} {
+        set cell $ronhand::cell
+    }
     set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
     set lib [file join $pdk sky130A libs.tech combined sky130.lib.spice]
     if {![file exists $lib]} {
@@ -82,10 +84,10 @@ proc ronhand::op_deck {corner temp} {
 }
 
 # The bench deck as committed, with models and the schematic added
-proc ronhand::bench_deck {corner temp {text ""}} {
+proc ronhand::bench_deck {corner temp {text ""} {bench switch_ron} {cell ""}} {
     variable root
     if {$text eq ""} {
-        set path [file join $root benches switch_ron.sp]
+        set path [file join $root benches $bench.sp]
         if {![file exists $path]} {
             error "ron_check: bench $path not found"
         }
@@ -94,7 +96,7 @@ proc ronhand::bench_deck {corner temp {text ""}} {
         close $handle
     }
     set lines [split $text \n]
-    return [join [linsert $lines 1 [header $corner $temp]] \n]
+    return [join [linsert $lines 1 [header $corner $temp $cell]] \n]
 }
 
 proc ronhand::simulate {deck dir name} {

@@ -98,6 +98,28 @@ proc magic_build {cell {cell_dir ""} {kit sky130}} {
     return [list $code $output]
 }
 
+# Generator case under tests/cases that must stop naming its parameter
+proc build_fails {cell pattern} {
+    lassign [magic_build $cell [file join $::root tests cases]] code output
+    if {$code == 0} {
+        error "the generator accepted the bad parameter"
+    }
+    if {![regexp -- $pattern $output]} {
+        error "message does not name the parameter: [lindex [split $output \n] end]"
+    }
+}
+
+# Generator case under tests/cases that must build with no Magic DRC error
+proc build_clean {cell} {
+    lassign [magic_build $cell [file join $::root tests cases]] code output
+    if {$code != 0} {
+        error "build failed: $output"
+    }
+    if {![regexp {Magic DRC errors: 0\M} $output]} {
+        error "Magic DRC is not clean: [lindex [split $output \n] end]"
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Suites
 # ----------------------------------------------------------------------------

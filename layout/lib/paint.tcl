@@ -4,6 +4,8 @@
 
 namespace eval paint {
     variable next_port 1
+    variable origin    {0 0}
+    variable renamed   {}
 }
 
 # Coordinates are um; Magic is driven in internal units of one grid step.
@@ -17,11 +19,19 @@ proc paint::snap {value} {
     return [expr {round($value / $step) * $step}]
 }
 
+# Magic box at the given um coordinates, shifted by the placement origin
+proc paint::place_box {x1 y1 x2 y2} {
+    variable origin
+    lassign $origin dx dy
+    box values [units [expr {$x1 + $dx}]] [units [expr {$y1 + $dy}]] \
+               [units [expr {$x2 + $dx}]] [units [expr {$y2 + $dy}]]
+}
+
 proc paint::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "paint: empty $layer rectangle ($x1 $y1 $x2 $y2)"
     }
-    box values [units $x1] [units $y1] [units $x2] [units $y2]
+    place_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -40,7 +50,7 @@ proc paint::grow_to_area {box area} {
 }
 
 proc paint::erase_rect {layer x1 y1 x2 y2} {
-    box values [units $x1] [units $y1] [units $x2] [units $y2]
+    place_box $x1 $y1 $x2 $y2
     erase $layer
 }
 
@@ -52,12 +62,38 @@ proc paint::ring {layer x1 y1 x2 y2 width} {
     rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
+# A port renamed to "" by paint::placed is left unlabelled
 proc paint::port {name layer x1 y1 x2 y2} {
     variable next_port
-    box values [units $x1] [units $y1] [units $x2] [units $y2]
+    variable renamed
+    if {[dict exists $renamed $name]} {
+        set name [dict get $renamed $name]
+    }
+    if {$name eq ""} {
+        return
+    }
+    place_box $x1 $y1 $x2 $y2
     label $name c $layer
     magic::port make $next_port
     incr next_port
+}
+
+# Run a generator shifted by dx dy with its ports renamed (old new ...)
+proc paint::placed {dx dy names script} {
+    variable origin
+    variable renamed
+    set saved [list $origin $renamed]
+    set origin [list $dx $dy]
+    set renamed $names
+    catch {uplevel 1 $script} result options
+    lassign $saved origin renamed
+    return -options $options $result
+}
+
+# Box shifted by dx dy
+proc paint::shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
 proc paint::new_cell {name} {

@@ -43,8 +43,10 @@ set kit_rules {
 
     via1_size           0.26
     via1_space          0.06
+    via1_metal_end      0.03
     m2_width            0.14
     m2_space            0.14
+    m2_area             0.0676
 
     tap_nwell_space     0.13
     ndiff_nwell_space   0.34

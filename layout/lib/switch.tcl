@@ -34,105 +34,150 @@ proc prim::options {proc defaults arguments} {
     return $result
 }
 
-# Switch geometry
-#   the diffusion runs along x with the gates as vertical poly fingers;
-#   source columns rise to a source bus above, drain columns fall to a
-#   drain bus below, and the gates meet in a contacted poly bar under it.
-proc prim::switch {args} {
-    set p [options switch {width 1.0 length 0.15 fingers 1 body ptap bus 0.5} $args]
-    set W  [number switch width   [dict get $p width]]
-    set L  [number switch length  [dict get $p length]]
-    set nf [whole  switch fingers [dict get $p fingers]]
-    set busw [number switch bus   [dict get $p bus]]
-    set body [dict get $p body]
+proc prim::on_grid {proc name value} {
+    if {abs([paint::snap $value] - $value) > 1e-9} {
+        error "$proc: $name $value is off the [kit::rule grid] um grid"
+    }
+}
 
-    if {$nf < 1} { error "switch: fingers must be at least 1 (got $nf)" }
+# Width, length and fingers of a switch; returns them checked
+proc prim::device_size {proc p} {
+    set W  [number $proc width   [dict get $p width]]
+    set L  [number $proc length  [dict get $p length]]
+    set nf [whole  $proc fingers [dict get $p fingers]]
+    if {$nf < 1} { error "$proc: fingers must be at least 1 (got $nf)" }
     if {$W < [kit::rule gate_width_min]} {
-        error "switch: width $W is below the kit minimum [kit::rule gate_width_min]"
+        error "$proc: width $W is below the kit minimum [kit::rule gate_width_min]"
     }
     if {$L < [kit::rule gate_length_min]} {
-        error "switch: length $L is below the kit minimum [kit::rule gate_length_min]"
+        error "$proc: length $L is below the kit minimum [kit::rule gate_length_min]"
     }
-    if {$busw < [kit::rule m1_width]} {
-        error "switch: bus $busw is below the metal 1 minimum [kit::rule m1_width]"
-    }
-    if {$body ni {ptap isolated}} {
-        error "switch: unknown body '$body' (ptap or isolated)"
-    }
-    foreach value [list $W $L $busw] name {width length bus} {
-        if {abs([paint::snap $value] - $value) > 1e-9} {
-            error "switch: $name $value is off the [kit::rule grid] um grid"
-        }
-    }
+    return [list $W $L $nf]
+}
 
-    # Rule values
-    set lic    [kit::rule licon_size]
-    set lgs    [kit::rule licon_gate_space]
-    set lend   [kit::rule licon_diff_encl_end]
-    set li_end [kit::rule li_licon_encl_end]
-    set m1enc  [kit::rule m1_mcon_encl]
-    set m1end  [kit::rule m1_mcon_encl_end]
-    set pc_enc [kit::rule licon_poly_encl_end]
-    set endcap [kit::rule poly_endcap]
-    set gap    0.3
+# ----------------------------------------------------------------------------
+# Finger geometry
+# ----------------------------------------------------------------------------
 
-    # Source and drain regions and gate positions
+# Diffusion from x0 with nf gate fingers running from y1 to y2; returns the
+# total width, the x of each contact column's cut and the x of each gate.
+proc prim::fingers {x0 W L nf y1 y2} {
+    set lic  [kit::rule licon_size]
+    set lgs  [kit::rule licon_gate_space]
+    set lend [kit::rule licon_diff_encl_end]
+
     set sd_inner [expr {2 * $lgs + $lic}]
     set sd_outer [expr {$lend + $lic + $lgs}]
     set pitch    [expr {$L + $sd_inner}]
     set xtot     [expr {2 * $sd_outer + $nf * $L + ($nf - 1) * $sd_inner}]
     set gates {}
     for {set i 0} {$i < $nf} {incr i} {
-        lappend gates [expr {$sd_outer + $i * $pitch}]
+        lappend gates [expr {$x0 + $sd_outer + $i * $pitch}]
     }
-    set cuts [list $lend]
+    set cuts [list [expr {$x0 + $lend}]]
     foreach g $gates {
         lappend cuts [expr {$g + $L + $lgs}]
     }
-    lset cuts end [expr {$xtot - $lend - $lic}]
+    lset cuts end [expr {$x0 + $xtot - $lend - $lic}]
+
+    paint::rect ndiff $x0 0 [expr {$x0 + $xtot}] $W
+    foreach g $gates {
+        paint::rect poly $g $y1 [expr {$g + $L}] $y2
+    }
+    return [dict create xtot $xtot cuts $cuts gates $gates]
+}
+
+# Metal 1 of a column reaching the diffusion from above or below
+proc prim::column_top {W} {
+    return [expr {$W - [kit::rule licon_diff_encl_end] + [kit::rule m1_mcon_encl_end]}]
+}
+
+proc prim::column_bottom {} {
+    return [expr {[kit::rule licon_diff_encl_end] - [kit::rule m1_mcon_encl_end]}]
+}
+
+# Contacted source or drain column at cut x, its metal 1 from y1 to y2
+proc prim::column {cx W y1 y2} {
+    set lic    [kit::rule licon_size]
+    set lend   [kit::rule licon_diff_encl_end]
+    set li_end [kit::rule li_licon_encl_end]
+    set m1enc  [kit::rule m1_mcon_encl]
+    set cx2 [expr {$cx + $lic}]
+    set box [list [expr {$cx - $m1enc}] $y1 [expr {$cx2 + $m1enc}] $y2]
+    paint::rect li $cx [expr {$lend - $li_end}] $cx2 [expr {$W - $lend + $li_end}]
+    paint::rect m1 {*}$box
+    paint::rect ndc $cx $lend $cx2 [expr {$W - $lend}]
+    paint::rect mcon $cx $lend $cx2 [expr {$W - $lend}]
+    return $box
+}
+
+proc prim::gate_bar_height {} {
+    return [expr {[kit::rule licon_size] + 2 * [kit::rule licon_poly_encl_end]}]
+}
+
+# Poly bar from x1 to x2 with its bottom at y, contacted to a metal 1 strap
+proc prim::gate_bar {x1 x2 y} {
+    set lic    [kit::rule licon_size]
+    set pc_enc [kit::rule licon_poly_encl_end]
+    set li_end [kit::rule li_licon_encl_end]
+    set m1enc  [kit::rule m1_mcon_encl]
+    set m1end  [kit::rule m1_mcon_encl_end]
+    paint::rect poly $x1 $y $x2 [expr {$y + [gate_bar_height]}]
+    set pcx1 [expr {$x1 + $pc_enc}]
+    set pcx2 [expr {$x2 - $pc_enc}]
+    set pcy1 [expr {$y + $pc_enc}]
+    set pcy2 [expr {$pcy1 + $lic}]
+    paint::rect li [expr {$pcx1 - $li_end}] $pcy1 [expr {$pcx2 + $li_end}] $pcy2
+    set strap [paint::grow_to_area [list [expr {$pcx1 - $m1end}] [expr {$pcy1 - $m1enc}] \
+                   [expr {$pcx2 + $m1end}] [expr {$pcy2 + $m1enc}]] [kit::rule m1_area]]
+    paint::rect m1 {*}$strap
+    paint::rect pc $pcx1 $pcy1 $pcx2 $pcy2
+    paint::rect mcon $pcx1 $pcy1 $pcx2 $pcy2
+    return $strap
+}
+
+# ----------------------------------------------------------------------------
+# Switch
+# ----------------------------------------------------------------------------
+
+# Switch geometry
+#   the diffusion runs along x with the gates as vertical poly fingers;
+#   source columns rise to a source bus above, drain columns fall to a
+#   drain bus below, and the gates meet in a contacted poly bar under it.
+# Paints without ports; returns the port boxes (S D G, B or W) and the
+# total width xtot.
+proc prim::switch_device {W L nf body busw} {
+    set gap 0.3
 
     # Vertical stack
     set src_bot  [expr {$W + $gap}]
     set src_top  [expr {$src_bot + $busw}]
     set drn_top  [expr {-$gap}]
     set drn_bot  [expr {$drn_top - $busw}]
-    set bar_h    [expr {$lic + 2 * $pc_enc}]
     set bar_top  [expr {$drn_bot - $gap}]
-    set bar_bot  [expr {$bar_top - $bar_h}]
+    set bar_bot  [expr {$bar_top - [gate_bar_height]}]
 
-    # Diffusion and gates
-    paint::rect ndiff 0 0 $xtot $W
-    set bar_x1 [expr {[lindex $gates 0] - 0.1}]
-    set bar_x2 [expr {[lindex $gates end] + $L + 0.1}]
-    paint::rect poly $bar_x1 $bar_bot $bar_x2 $bar_top
-    foreach g $gates {
-        paint::rect poly $g $bar_bot [expr {$g + $L}] [expr {$W + $endcap}]
-    }
-
-    # Source and drain columns
+    # Diffusion, gates and columns
+    set strip [fingers 0 $W $L $nf $bar_bot [expr {$W + [kit::rule poly_endcap]}]]
+    set xtot  [dict get $strip xtot]
+    set gates [dict get $strip gates]
     set src_x1 {}; set src_x2 {}; set drn_x1 {}; set drn_x2 {}
     set k 0
-    foreach cx $cuts {
-        set cx2 [expr {$cx + $lic}]
-        set mx1 [expr {$cx - $m1enc}]
-        set mx2 [expr {$cx2 + $m1enc}]
-        paint::rect li $cx [expr {$lend - $li_end}] $cx2 [expr {$W - $lend + $li_end}]
+    foreach cx [dict get $strip cuts] {
         if {$k % 2 == 0} {
-            paint::rect m1 $mx1 [expr {$lend - $m1end}] $mx2 $src_top
+            lassign [column $cx $W [column_bottom] $src_top] mx1 - mx2
             if {$src_x1 eq ""} { set src_x1 $mx1 }
             set src_x2 $mx2
         } else {
-            paint::rect m1 $mx1 $drn_bot $mx2 [expr {$W - $lend + $m1end}]
+            lassign [column $cx $W $drn_bot [column_top $W]] mx1 - mx2
             if {$drn_x1 eq ""} { set drn_x1 $mx1 }
             set drn_x2 $mx2
         }
-        paint::rect ndc $cx $lend $cx2 [expr {$W - $lend}]
-        paint::rect mcon $cx $lend $cx2 [expr {$W - $lend}]
         incr k
     }
 
     # Body tie beside the first source column
-    set tap_w [expr {$lic + 2 * [kit::rule licon_diff_encl]}]
+    set tap_w [expr {[kit::rule licon_size] + 2 * [kit::rule licon_diff_encl]}]
     set tap_x2 [expr {-[kit::rule diff_space]}]
     set tap_x1 [expr {$tap_x2 - $tap_w}]
     set tap_m1 [tap::strip ptap $tap_x1 0 $tap_x2 $W]
@@ -143,27 +188,18 @@ proc prim::switch {args} {
     }
 
     # Buses and the gate strap
-    paint::rect m1 $src_x1 $src_bot $src_x2 $src_top
-    paint::rect m1 $drn_x1 $drn_bot $drn_x2 $drn_top
-    set pcx1 [expr {$bar_x1 + $pc_enc}]
-    set pcx2 [expr {$bar_x2 - $pc_enc}]
-    set pcy1 [expr {$bar_bot + $pc_enc}]
-    set pcy2 [expr {$pcy1 + $lic}]
-    paint::rect li [expr {$pcx1 - $li_end}] $pcy1 [expr {$pcx2 + $li_end}] $pcy2
-    set strap [paint::grow_to_area [list [expr {$pcx1 - $m1end}] [expr {$pcy1 - $m1enc}] \
-                   [expr {$pcx2 + $m1end}] [expr {$pcy2 + $m1enc}]] [kit::rule m1_area]]
-    paint::rect m1 {*}$strap
-    paint::rect pc $pcx1 $pcy1 $pcx2 $pcy2
-    paint::rect mcon $pcx1 $pcy1 $pcx2 $pcy2
-
-    # Ports
-    paint::port S m1 $src_x1 $src_bot $src_x2 $src_top
-    paint::port D m1 $drn_x1 $drn_bot $drn_x2 $drn_top
-    paint::port G m1 {*}$strap
+    set source [list $src_x1 $src_bot $src_x2 $src_top]
+    set drain  [list $drn_x1 $drn_bot $drn_x2 $drn_top]
+    paint::rect m1 {*}$source
+    paint::rect m1 {*}$drain
+    set bar_x1 [expr {[lindex $gates 0] - 0.1}]
+    set bar_x2 [expr {[lindex $gates end] + $L + 0.1}]
+    set strap [gate_bar $bar_x1 $bar_x2 $bar_bot]
+    set ports [dict create xtot $xtot S $source D $drain G $strap]
 
     if {$body eq "ptap"} {
-        paint::port B m1 {*}$tap_m1
-        return
+        dict set ports B $tap_m1
+        return $ports
     }
 
     # Isolated p-well: deep n-well under an n-well ring with an n-tap loop
@@ -171,7 +207,7 @@ proc prim::switch {args} {
     set hx1 [expr {$tap_x1 - $margin}]
     set hx2 [expr {$xtot + $margin}]
     set hy1 [expr {$bar_bot - $margin}]
-    set hy2 [expr {max($W + $endcap, $src_top) + $margin}]
+    set hy2 [expr {max($W + [kit::rule poly_endcap], $src_top) + $margin}]
     set ring [expr {[kit::rule dnwell_hole_encl] + [kit::rule dnwell_nwell_encl] + 0.02}]
     set dn [kit::rule dnwell_hole_encl]
     paint::rect dnwell [expr {$hx1 - $dn}] [expr {$hy1 - $dn}] [expr {$hx2 + $dn}] [expr {$hy2 + $dn}]
@@ -179,10 +215,46 @@ proc prim::switch {args} {
     set nx1 [expr {$hx1 - $ring}]; set nx2 [expr {$hx2 + $ring}]
     set ny1 [expr {$hy1 - $ring}]; set ny2 [expr {$hy2 + $ring}]
     paint::ring nwell $nx1 $ny1 $nx2 $ny2 $ring
-    set tw [expr {$lic + 2 * [kit::rule licon_tap_encl_end]}]
+    set tw [expr {[kit::rule licon_size] + 2 * [kit::rule licon_tap_encl_end]}]
     set inset [paint::snap [expr {($ring - $tw) / 2.0}]]
     set tx1 [expr {$nx1 + $inset}]; set tx2 [expr {$nx2 - $inset}]
     set ty1 [expr {$ny1 + $inset}]; set ty2 [expr {$ny2 - $inset}]
     tap::ring ntap $tx1 $ty1 $tx2 $ty2 $tw
-    paint::port W m1 $tx1 $ty1 [expr {$tx1 + $tw}] $ty2
+    dict set ports W [list $tx1 $ty1 [expr {$tx1 + $tw}] $ty2]
+    return $ports
+}
+
+# Checked bus width and body of a switch
+proc prim::switch_extras {proc p} {
+    set busw [number $proc bus [dict get $p bus]]
+    set body [dict get $p body]
+    if {$busw < [kit::rule m1_width]} {
+        error "$proc: bus $busw is below the metal 1 minimum [kit::rule m1_width]"
+    }
+    if {$body ni {ptap isolated}} {
+        error "$proc: unknown body '$body' (ptap or isolated)"
+    }
+    on_grid $proc bus $busw
+    return [list $busw $body]
+}
+
+# Every checked parameter of a switch: W L fingers bus body
+proc prim::switch_params {proc p} {
+    lassign [device_size $proc $p] W L nf
+    lassign [switch_extras $proc $p] busw body
+    on_grid $proc width $W
+    on_grid $proc length $L
+    return [list $W $L $nf $busw $body]
+}
+
+proc prim::switch {args} {
+    set p [options switch {width 1.0 length 0.15 fingers 1 body ptap bus 0.5} $args]
+    lassign [switch_params switch $p] W L nf busw body
+    set ports [switch_device $W $L $nf $body $busw]
+    foreach name {S D G B W} {
+        if {[dict exists $ports $name]} {
+            paint::port $name m1 {*}[dict get $ports $name]
+        }
+    }
+    return $ports
 }

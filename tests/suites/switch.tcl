@@ -13,28 +13,12 @@ foreach {cell pattern} {
     switch_body_unknown     {switch: unknown body 'nwell'}
     switch_width_text       {switch: width 'abc' is not a number}
 } {
-    case $cell [list apply {{cell cases pattern} {
-        lassign [magic_build $cell $cases] code output
-        if {$code == 0} {
-            error "the generator accepted the bad parameter"
-        }
-        if {![regexp -- $pattern $output]} {
-            error "message does not name the parameter: [lindex [split $output \n] end]"
-        }
-    }} $cell $cases $pattern]
+    case $cell [list build_fails $cell $pattern]
 }
 
 # Exactly at the kit minimum the cell builds clean
 foreach cell {switch_minimum switch_minimum_isolated} {
-    case $cell [list apply {{cell cases} {
-        lassign [magic_build $cell $cases] code output
-        if {$code != 0} {
-            error "build failed: $output"
-        }
-        if {![regexp {Magic DRC errors: 0\M} $output]} {
-            error "Magic DRC is not clean: [lindex [split $output \n] end]"
-        }
-    }} $cell $cases]
+    case $cell [list build_clean $cell]
 }
 
 # Unknown kit
