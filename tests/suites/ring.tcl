@@ -49,7 +49,7 @@ foreach {cell pattern} {
     ring_box_text       {guard_ring: box 'two' is not a number}
     ring_box_empty      {guard_ring: box '2 0 0 2' is empty}
 } {
-    case $cell [list build_refused $cell $cases $pattern]
+    case $cell [list build_fails $cell $pattern]
 }
 
 # Both ring types at the minimum width build clean and close
