@@ -40,5 +40,10 @@ signoff: gds
 	    $(SIGNOFF) run signoff/$$run.toml || exit 1; \
 	done
 
+# Array placement check of the MiM test array
+.PHONY: check-centroid
+check-centroid: build/gds/mim_test.gds
+	$(TCLSH) checks/centroid.tcl build/gds/mim_test.gds build/gds/mim_test.map
+
 clean:
 	rm -rf build

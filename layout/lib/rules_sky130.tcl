@@ -3,7 +3,8 @@
 # ============================================================================
 
 # Values are in um, from the SKY130 periphery rules. Magic draws contacts as
-# the cut (licon, mcon) or as the cut with its metal surround (via1, via2).
+# the cut (licon, mcon) or as the cut with its metal surround (via1, via2,
+# via3 and the MiM contact), so via enclosures are counted from that edge.
 
 set kit_rules {
     tech                sky130A
@@ -45,6 +46,25 @@ set kit_rules {
     via1_space          0.06
     m2_width            0.14
     m2_space            0.14
+
+    via2_size           0.28
+    via2_m2_encl        0.045
+    via2_m3_encl        0.025
+    m3_width            0.3
+    m3_space            0.3
+    m3_wide_space       0.4
+    via3_size           0.32
+    via3_m3_encl        0.03
+    via3_m4_encl        0.005
+    m4_width            0.3
+    m4_space            0.3
+    m4_wide_space       0.4
+
+    capm_width          1.0
+    capm_space          0.84
+    capm_m3_encl        0.14
+    capm_via3_encl      0.08
+    capm_m3_space       1.34
 
     tap_nwell_space     0.13
     ndiff_nwell_space   0.34

@@ -1,0 +1,190 @@
+# ============================================================================
+# mim_check.tcl : MiM side capacitance by hand against extraction
+# ============================================================================
+
+namespace eval mimhand {
+    variable root      [file dirname [file dirname [file normalize [info script]]]]
+    variable cell      mim_test
+    variable units     8
+    variable side      8.5
+    variable tolerance 0.05
+    variable sides     {cp cn}
+}
+
+# ----------------------------------------------------------------------------
+# Kit values
+# ----------------------------------------------------------------------------
+
+# One '.param NAME = {A+corner_factor*B}' of a kit parameter file, at
+# corner_factor 1 and without Monte Carlo
+proc mimhand::kit_param {text name} {
+    set pattern "(?n)^\\.param\\s+$name\\s*=\\s*\\{(\[^+\}\]+)\\+corner_factor\\*(\[^\}\]+)\\}"
+    if {![regexp $pattern $text -> base shift]} {
+        error "mim_check: no '$name' parameter in the kit's capacitor file"
+    }
+    foreach value [list $base $shift] {
+        if {![string is double -strict $value]} {
+            error "mim_check: $name term '$value' is not a number"
+        }
+    }
+    return [expr {$base + $shift}]
+}
+
+# Area (fF/um2), perimeter (fF/um) and corner (fF) terms of the kit's
+# model C = ca (W + dw)(L + dw), for the capacitor corner nom, low or high
+proc mimhand::coefficients {{corner nom}} {
+    global env
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set path [file join $pdk sky130A libs.tech combined continuous parameters_cap_$corner.spice]
+    if {![file exists $path]} {
+        error "mim_check: kit capacitor file $path not found"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [coefficients_of $text]
+}
+
+proc mimhand::coefficients_of {text} {
+    set ca [expr {[kit_param $text sw_cap_mim_ca] * 1e15}]
+    set dw [expr {[kit_param $text sw_cap_mim_dw] * 1e6}]
+    if {$ca <= 0} {
+        error "mim_check: area capacitance $ca fF/um2 is not positive"
+    }
+    return [dict create area $ca perimeter [expr {$ca * $dw / 2.0}] \
+        corner [expr {$ca * $dw * $dw}]]
+}
+
+# Capacitance of one unit and of one side in fF
+proc mimhand::unit_fF {coefficients width length} {
+    return [expr {[dict get $coefficients area] * $width * $length
+        + [dict get $coefficients perimeter] * 2 * ($width + $length)
+        + [dict get $coefficients corner]}]
+}
+
+proc mimhand::side_fF {coefficients} {
+    variable units
+    variable side
+    return [expr {$units * [unit_fF $coefficients $side $side]}]
+}
+
+# ----------------------------------------------------------------------------
+# Extraction and bench
+# ----------------------------------------------------------------------------
+
+# Figures printed as 'name = value', the last of each name
+proc mimhand::figures {text names} {
+    set found [dict create]
+    foreach {all name value} [regexp -all -inline {(?n)^\s*(\w+)\s*=\s*(\S+)\s*$} $text] {
+        dict set found $name $value
+    }
+    set result [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "mim_check: the bench printed no '$name = value' line"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "mim_check: $name '$value' is not a number"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    return $result
+}
+
+proc mimhand::extract {dir} {
+    variable root
+    variable cell
+    if {[auto_execok signoff] eq ""} {
+        error "mim_check: signoff is not installed"
+    }
+    if {![file exists [file join $root build gds $cell.gds]]} {
+        error "mim_check: build/gds/$cell.gds not found (run make)"
+    }
+    file mkdir $dir
+    if {[catch {exec signoff extract [file join $root signoff primitives.toml] $cell \
+            --out [file join $dir log] --to $dir 2>@1} output]} {
+        error "mim_check: extraction of $cell failed\n$output"
+    }
+    return [file join $dir $cell.spice]
+}
+
+# The committed bench on the extracted netlist at tt, 27 C
+proc mimhand::bench {netlist dir} {
+    variable root
+    global env
+    if {![file exists $netlist]} {
+        error "mim_check: extracted netlist $netlist not found"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "mim_check: ngspice is not installed"
+    }
+    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set lib [file join $pdk sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $lib]} {
+        error "mim_check: model library $lib not found"
+    }
+    set handle [open [file join $root benches mim_cap.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set deck [file join $dir mim_cap.sp]
+    set handle [open $deck w]
+    puts $handle [join [linsert $lines 1 ".lib $lib tt" ".include $netlist" ".temp 27"] \n]
+    close $handle
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        error "mim_check: ngspice failed on $deck\n$output"
+    }
+    if {[regexp -nocase {(?n)^.*\merror\M.*$} $output line]} {
+        error "mim_check: ngspice reported an error on $deck: $line"
+    }
+    return $output
+}
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+# Each side's bench figure (pF) within the tolerance of the hand figure (fF)
+proc mimhand::agree {hand measured} {
+    variable tolerance
+    if {$hand <= 0} {
+        error "mim_check: hand capacitance $hand fF is not positive"
+    }
+    set errors [dict create]
+    foreach name [dict keys $measured] {
+        set value [expr {1000.0 * [dict get $measured $name]}]
+        set error [expr {($value - $hand) / $hand}]
+        if {abs($error) > $tolerance} {
+            error [format "mim_check: %s %.1f fF and hand %.1f fF differ by %+.1f %%" \
+                $name $value $hand [expr {100 * $error}]]
+        }
+        dict set errors $name $error
+    }
+    return $errors
+}
+
+proc mimhand::run {dir} {
+    variable sides
+    set hand [side_fF [coefficients nom]]
+    set measured [figures [bench [extract $dir] $dir] $sides]
+    return [dict create hand $hand measured $measured errors [agree $hand $measured]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        foreach corner {nom low high} {
+            set terms [mimhand::coefficients $corner]
+            puts [format "cap %-4s area %.3f fF/um2, perimeter %.4f fF/um, side %.1f fF" \
+                $corner [dict get $terms area] [dict get $terms perimeter] \
+                [mimhand::side_fF $terms]]
+        }
+        set result [mimhand::run [file join $mimhand::root build hand mim]]
+        dict for {name value} [dict get $result measured] {
+            puts [format "%s %.4f pF against hand %.1f fF, error %+.2f %%" $name $value \
+                [dict get $result hand] [expr {100 * [dict get $result errors $name]}]]
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}

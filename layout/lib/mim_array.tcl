@@ -1,0 +1,234 @@
+# ============================================================================
+# mim_array.tcl : common-centroid MiM unit array with dummy ring
+# ============================================================================
+
+namespace eval prim {
+    # Net of each side letter: top plate, bottom plate
+    variable mim_nets {P {TOPP BOTP} N {TOPN BOTN} D {DUMMY DUMMY}}
+    # Track order nearest the unit first, reversed in every odd channel
+    variable mim_tracks {P D N}
+}
+
+proc prim::on_grid {proc name value} {
+    if {abs([paint::snap $value] - $value) > 1e-9} {
+        error "$proc: $name $value is off the [kit::rule grid] um grid"
+    }
+    return $value
+}
+
+# Map checks: equal rows of P, N and D, both sides present
+proc prim::mim_map {map rows columns} {
+    if {[llength $map] != $rows} {
+        error "mim_array: map has [llength $map] rows, expected $rows"
+    }
+    set count [dict create P 0 N 0 D 0]
+    set index 0
+    foreach row $map {
+        if {[llength $row] != $columns} {
+            error "mim_array: map row $index has [llength $row] units, expected $columns"
+        }
+        foreach letter $row {
+            if {![dict exists $count $letter]} {
+                error "mim_array: map row $index holds '$letter' (P, N or D)"
+            }
+            dict incr count $letter
+        }
+        incr index
+    }
+    foreach side {P N} {
+        if {[dict get $count $side] == 0} {
+            error "mim_array: map has no $side unit"
+        }
+    }
+    return $count
+}
+
+# Placement file: the map as placed, first row on top
+proc prim::mim_placement {path map} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "# [file tail $path] : unit map placed by prim::mim_array, top row first"
+    puts $handle "size [llength $map] [llength [lindex $map 0]]"
+    foreach row $map {
+        puts $handle [join $row " "]
+    }
+    puts $handle "end"
+    close $handle
+}
+
+# MiM array geometry
+#   units sit on a grid; left of every column runs a channel of vertical
+#   metal 2 tracks for the bottom plates, above every row a channel of
+#   horizontal metal 3 tracks for the top plates. Every unit has the same
+#   metal 3 stub across its whole left channel and the same metal 4 stub
+#   across its whole upper channel, and only the via that lands the stub
+#   on its own track differs between P, N and D. The dummy track lies
+#   between the P and N tracks, and P and N swap places from one channel
+#   to the next, so that both sides meet the same neighbours. The bottom
+#   plates meet in metal 3 buses below the array, the top plates in metal
+#   4 buses on its right, and the dummy buses are joined at the lower
+#   right corner.
+proc prim::mim_array {args} {
+    variable mim_nets
+    variable mim_tracks
+    set p [options mim_array {unit 8.5 rows 6 columns 6 map {} contact 0.5 track 0.5
+        stub 1.0 bus 1.0 placement {}} $args]
+    set s       [number mim_array unit    [dict get $p unit]]
+    set rows    [whole  mim_array rows    [dict get $p rows]]
+    set columns [whole  mim_array columns [dict get $p columns]]
+    set tw      [number mim_array track   [dict get $p track]]
+    set sw      [number mim_array stub    [dict get $p stub]]
+    set cover   [number mim_array contact [dict get $p contact]]
+    set bw      [number mim_array bus     [dict get $p bus]]
+    set map     [dict get $p map]
+
+    if {$rows < 1 || $columns < 1} {
+        error "mim_array: rows and columns must be at least 1 (got $rows x $columns)"
+    }
+    if {$s < [kit::rule capm_width]} {
+        error "mim_array: unit $s is below the MiM minimum [kit::rule capm_width]"
+    }
+    set track_min [expr {max([kit::rule m3_width], \
+        [kit::rule via2_size] + 2 * [kit::rule via2_m2_encl], \
+        [kit::rule via3_size] + 2 * [kit::rule via3_m3_encl])}]
+    if {$tw < $track_min} {
+        error "mim_array: track $tw is below the via landing width $track_min"
+    }
+    if {$cover <= 0 || $cover > 1} {
+        error "mim_array: contact $cover is not a fraction of the unit (0 to 1)"
+    }
+    set cw [expr {max([kit::rule via3_size], \
+        [paint::snap [expr {$cover * ($s - 2 * [kit::rule capm_via3_encl])}]])}]
+    if {$sw < $track_min || $sw > $cw} {
+        error "mim_array: stub $sw is outside $track_min to the contact side $cw"
+    }
+    if {$bw < $track_min} {
+        error "mim_array: bus $bw is below the via landing width $track_min"
+    }
+    foreach value [list $s $tw $sw $bw] name {unit track stub bus} {
+        on_grid mim_array $name $value
+    }
+    mim_map $map $rows $columns
+
+    # Rule values
+    set e3    [kit::rule capm_m3_encl]
+    set ecc   [kit::rule capm_via3_encl]
+    set clear [kit::rule capm_m3_space]
+    set gap   [kit::rule m3_space]
+    set wide  [kit::rule m3_wide_space]
+    set v2    [kit::rule via2_size]
+    set v3    [kit::rule via3_size]
+
+    # Channels and pitch
+    set nt    [llength $mim_tracks]
+    set band  [expr {$nt * $tw + ($nt - 1) * $gap}]
+    set gx    [expr {$clear + $band + $wide + $e3}]
+    set gy    [expr {2 * $clear + $band}]
+    set px    [expr {$s + $gx}]
+    set py    [expr {$s + $gy}]
+    set y0    [expr {$nt * $bw + ($nt - 1) * $gap + $clear}]
+    set xr    [expr {$gx + ($columns - 1) * $px + $s + $e3 + $wide}]
+    set xend  [expr {$xr + $nt * $bw + ($nt - 1) * $gap}]
+    set ytop  [expr {$y0 + ($rows - 1) * $py + $s + $clear + $band}]
+
+    # Track centres by channel parity and letter, bus centres by letter
+    foreach parity {0 1} order [list $mim_tracks [lreverse $mim_tracks]] {
+        set k 0
+        foreach letter $order {
+            dict set vtrack $parity $letter \
+                [expr {-$wide - $e3 - $k * ($tw + $gap) - $tw / 2.0}]
+            dict set htrack $parity $letter [expr {$clear + $k * ($tw + $gap) + $tw / 2.0}]
+            incr k
+        }
+    }
+    set k 0
+    foreach letter $mim_tracks {
+        dict set bbus $letter [expr {$y0 - $clear - $k * ($bw + $gap) - $bw / 2.0}]
+        dict set rbus $letter [expr {$xr + $k * ($bw + $gap) + $bw / 2.0}]
+        incr k
+    }
+
+    # Units, first map row on top
+    for {set i 0} {$i < $rows} {incr i} {
+        set r [expr {$rows - 1 - $i}]
+        set y [expr {$y0 + $r * $py}]
+        for {set c 0} {$c < $columns} {incr c} {
+            set x [expr {$gx + $c * $px}]
+            set letter [lindex $map $i $c]
+            paint::rect m3 [expr {$x - $e3}] [expr {$y - $e3}] \
+                [expr {$x + $s + $e3}] [expr {$y + $s + $e3}]
+            set cx  [expr {$x + $s / 2.0}]
+            set cy  [expr {$y + $s / 2.0}]
+            set c1  [paint::snap [expr {-$cw / 2.0}]]
+            set c2  [expr {$c1 + $cw}]
+            set e4  [kit::rule via3_m4_encl]
+            paint::rect m4 [expr {$cx + $c1 - $e4}] [expr {$cy + $c1 - $e4}] \
+                [expr {$cx + $c2 + $e4}] [expr {$cy + $c2 + $e4}]
+            paint::rect mimcap $x $y [expr {$x + $s}] [expr {$y + $s}]
+            paint::rect mimcc [expr {$cx + $c1}] [expr {$cy + $c1}] \
+                [expr {$cx + $c2}] [expr {$cy + $c2}]
+
+            # Bottom plate stub across the left channel
+            set sy1 [expr {$cy - $sw / 2.0}]
+            set sy2 [expr {$cy + $sw / 2.0}]
+            set far [expr {$x - $wide - $e3 - $band}]
+            paint::rect m3 $far $sy1 [expr {$x - $e3}] $sy2
+            set tx [expr {$x + [dict get $vtrack [expr {$c % 2}] $letter]}]
+            paint::rect via2 [expr {$tx - $v2 / 2.0}] [expr {$cy - $v2 / 2.0}] \
+                [expr {$tx + $v2 / 2.0}] [expr {$cy + $v2 / 2.0}]
+
+            # Top plate stub across the upper channel
+            set top [expr {$y + $s}]
+            set far [expr {$top + $clear + $band}]
+            paint::rect m4 [expr {$cx - $sw / 2.0}] [expr {$cy + $c2}] \
+                [expr {$cx + $sw / 2.0}] $far
+            set ty [expr {$top + [dict get $htrack [expr {$r % 2}] $letter]}]
+            paint::rect via3 [expr {$cx - $v3 / 2.0}] [expr {$ty - $v3 / 2.0}] \
+                [expr {$cx + $v3 / 2.0}] [expr {$ty + $v3 / 2.0}]
+        }
+    }
+
+    # Channel tracks, buses and their vias
+    foreach letter $mim_tracks {
+        set by [dict get $bbus $letter]
+        set rx [dict get $rbus $letter]
+        for {set c 0} {$c < $columns} {incr c} {
+            set tx [expr {$gx + $c * $px + [dict get $vtrack [expr {$c % 2}] $letter]}]
+            paint::rect m2 [expr {$tx - $tw / 2.0}] 0 [expr {$tx + $tw / 2.0}] \
+                [expr {$y0 + ($rows - 1) * $py + $s + $e3}]
+            paint::rect via2 [expr {$tx - $v2 / 2.0}] [expr {$by - $v2 / 2.0}] \
+                [expr {$tx + $v2 / 2.0}] [expr {$by + $v2 / 2.0}]
+        }
+        for {set r 0} {$r < $rows} {incr r} {
+            set ty [expr {$y0 + $r * $py + $s + [dict get $htrack [expr {$r % 2}] $letter]}]
+            paint::rect m3 0 [expr {$ty - $tw / 2.0}] $xend [expr {$ty + $tw / 2.0}]
+            paint::rect via3 [expr {$rx - $v3 / 2.0}] [expr {$ty - $v3 / 2.0}] \
+                [expr {$rx + $v3 / 2.0}] [expr {$ty + $v3 / 2.0}]
+        }
+        paint::rect m3 0 [expr {$by - $bw / 2.0}] $xend [expr {$by + $bw / 2.0}]
+        paint::rect m4 [expr {$rx - $bw / 2.0}] 0 [expr {$rx + $bw / 2.0}] $ytop
+    }
+    set rx [dict get $rbus D]
+    set by [dict get $bbus D]
+    paint::rect via3 [expr {$rx - $v3 / 2.0}] [expr {$by - $v3 / 2.0}] \
+        [expr {$rx + $v3 / 2.0}] [expr {$by + $v3 / 2.0}]
+
+    # Ports: top plates and dummies on metal 4, bottom plates on metal 3
+    foreach letter {P N} {
+        lassign [dict get $mim_nets $letter] top bottom
+        set rx [dict get $rbus $letter]
+        set by [dict get $bbus $letter]
+        paint::port $top m4 [expr {$rx - $bw / 2.0}] [expr {$ytop - $bw}] \
+            [expr {$rx + $bw / 2.0}] $ytop
+        paint::port $bottom m3 [expr {$xend - $bw}] [expr {$by - $bw / 2.0}] \
+            $xend [expr {$by + $bw / 2.0}]
+    }
+    set rx [dict get $rbus D]
+    paint::port [lindex [dict get $mim_nets D] 0] m4 [expr {$rx - $bw / 2.0}] \
+        [expr {$ytop - $bw}] [expr {$rx + $bw / 2.0}] $ytop
+
+    if {[dict get $p placement] ne ""} {
+        mim_placement [dict get $p placement] $map
+    }
+    return [list $xend $ytop]
+}

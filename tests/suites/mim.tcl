@@ -1,0 +1,113 @@
+# ============================================================================
+# mim.tcl : MiM generator parameters and hand capacitance check
+# ============================================================================
+
+source [file join $root hand mim_check.tcl]
+set mim_cases [file join $root tests cases]
+set mim_dir   [file join $test::scratch mim]
+
+# ----------------------------------------------------------------------------
+# Generator
+# ----------------------------------------------------------------------------
+
+proc mim_refused {cell pattern} {
+    lassign [magic_build $cell $::mim_cases] code output
+    if {$code == 0} {
+        error "the generator accepted the bad parameter"
+    }
+    if {![regexp -- $pattern $output]} {
+        error "message does not name the parameter: [lindex [split $output \n] end]"
+    }
+}
+
+case mim_unit_below {
+    mim_refused mim_unit_below {mim_array: unit 0.995 is below the MiM minimum 1.0}
+}
+case mim_map_letter {
+    mim_refused mim_map_letter {mim_array: map row 1 holds 'X'}
+}
+case mim_map_short_row {
+    mim_refused mim_map_short_row {mim_array: map row 1 has 2 units, expected 3}
+}
+
+case mim_small {
+    lassign [magic_build mim_small $mim_cases] code output
+    if {$code != 0 || ![regexp {Magic DRC errors: 0\M} $output]} {
+        error "the smallest array does not build clean: [lindex [split $output \n] end]"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Hand figure
+# ----------------------------------------------------------------------------
+
+# Nominal kit terms: 2.0 fF/um2 and dw = 0.15 um, so 149.645 fF a unit
+case mim_hand_terms {
+    set terms [mimhand::coefficients nom]
+    expect_equal [format %.4f [dict get $terms area]] 2.0000
+    expect_equal [format %.4f [dict get $terms perimeter]] 0.1500
+    expect_equal [format %.3f [mimhand::unit_fF $terms 8.5 8.5]] 149.645
+    expect_equal [format %.1f [mimhand::side_fF $terms]] 1197.2
+}
+
+# Extracted side capacitance against the hand figure, once at tt
+case mim_hand_extracted {
+    set result [mimhand::run $mim_dir]
+    dict for {name value} [dict get $result measured] {
+        puts [format "      %s %.4f pF, hand %.1f fF, error %+.2f %%" $name $value \
+            [dict get $result hand] [expr {100 * [dict get $result errors $name]}]]
+    }
+}
+
+# Agreement limit of 5 %, both senses and both sides
+case mim_agree_inside {
+    mimhand::agree 1000.0 {cp 1.0499 cn 0.9501}
+    mimhand::agree 1000.0 {cp 0.9501 cn 1.0499}
+}
+case mim_agree_past_high {
+    must_fail {mimhand::agree 1000.0 {cp 1.0510 cn 1.0}} {cp 1051\.0 fF and hand 1000\.0 fF differ by \+5\.1 %}
+    must_fail {mimhand::agree 1000.0 {cp 1.0 cn 1.0510}} {cn 1051\.0 fF .* differ by \+5\.1 %}
+}
+case mim_agree_past_low {
+    must_fail {mimhand::agree 1000.0 {cp 0.9490 cn 1.0}} {cp 949\.0 fF .* differ by -5\.1 %}
+    must_fail {mimhand::agree 1000.0 {cp 1.0 cn 0.9490}} {cn 949\.0 fF .* differ by -5\.1 %}
+}
+case mim_agree_factor_two {
+    must_fail {mimhand::agree 1197.2 {cp 2.4544 cn 2.4544}} {differ by \+105}
+    must_fail {mimhand::agree 1197.2 {cp 0.6136 cn 0.6136}} {differ by -48}
+}
+
+# Bench figures missing or garbled
+case mim_figures_missing {
+    must_fail {mimhand::figures "cp = 1.2272" {cp cn}} {no 'cn = value' line}
+    must_fail {mimhand::figures "" {cp cn}} {no 'cp = value' line}
+}
+case mim_figures_garbled {
+    must_fail {mimhand::figures "cp = 1.2x\ncn = 1.2" {cp cn}} {cp '1\.2x' is not a number}
+    must_fail {mimhand::figures "cp = 1.2\ncn = nan" {cp cn}} {cn 'nan' is not a number}
+}
+
+# Kit values missing or garbled
+case mim_kit_param_missing {
+    must_fail {mimhand::coefficients_of ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}"} \
+        {no 'sw_cap_mim_ca' parameter}
+}
+case mim_kit_param_garbled {
+    must_fail {mimhand::coefficients_of [join {
+        ".param sw_cap_mim_ca = {2e-15x+corner_factor*0.0}"
+        ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}"} \n]} {'2e-15x' is not a number}
+}
+case mim_kit_file_missing {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) [file join $test::scratch no_pdk]
+    set code [catch {mimhand::coefficients nom} message]
+    unset ::env(PDK_ROOT)
+    array set ::env $saved
+    if {$code == 0 || ![regexp {kit capacitor file .* not found} $message]} {
+        error "a missing kit file was not reported: $message"
+    }
+}
+case mim_netlist_missing {
+    must_fail {mimhand::bench [file join $mim_dir absent.spice] $mim_dir} \
+        {extracted netlist .*absent\.spice not found}
+}

@@ -13,6 +13,8 @@ Two commands cover the work, both run from the repository root.
 
 `.ci/run` installs what the commands need and then calls `make test`.
 
+`make check-centroid` builds the MiM test array and runs the array placement check `checks/centroid.tcl`, which reads the unit map back from a Magic extraction of the layout. It fails when the map is not point-symmetric, when the centroid of either side lies more than 1/(4n) of a pitch from the array centre for n units a side, when the dummy ring is not complete, or when the layout disagrees with the placement file that the generator wrote beside the GDS.
+
 ## 2. Tools
 
 The flow needs Magic, Netgen, ngspice, KLayout, tclsh with tcllib, and the SKY130 process kit under `$PDK_ROOT` (default `/opt/pdk`). It also needs `signoff`, the sign-off command that is installed and tested on the design machine. `signoff` judges DRC, LVS, extraction, the specification rows over corners and the planted faults, and the project writes no check of its own for any of them.
