@@ -15,7 +15,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LIB      := $(wildcard layout/lib/*.tcl) layout/build.tcl
 RUNS     := primitives
 
-.PHONY: all gds test signoff clean check-ring
+.PHONY: all gds test checks check-ring check-centroid signoff clean check-ring
 .DELETE_ON_ERROR:
 
 all: gds
@@ -33,7 +33,11 @@ build/gds/%.gds: layout/cells/%.tcl $(LIB)
 # Own tests, then every sign-off run
 test: gds
 	$(TCLSH) tests/run.tcl
+	$(MAKE) --no-print-directory checks
 	$(MAKE) --no-print-directory signoff
+
+# Own layout checks on the clean cells
+checks: check-ring check-centroid
 
 signoff: gds
 	@for run in $(RUNS); do \
@@ -48,6 +52,10 @@ check-ring: build/gds/$(RING_CELL).gds
 	RING_CELL=$(RING_CELL) KIT=$(KIT) $(MAGIC) -dnull -noconsole -rcfile /dev/null \
 	    checks/ring_closure.tcl > build/log/$(RING_CELL).ring_closure.log 2>&1; \
 	    status=$$?; grep '^ring_closure:' build/log/$(RING_CELL).ring_closure.log; exit $$status
+
+# Array placement check of the MiM test array
+check-centroid: build/gds/mim_test.gds
+	$(TCLSH) checks/centroid.tcl build/gds/mim_test.gds build/gds/mim_test.map
 
 clean:
 	rm -rf build
