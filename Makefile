@@ -15,7 +15,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LIB      := $(wildcard layout/lib/*.tcl) layout/build.tcl
 RUNS     := primitives
 
-.PHONY: all gds test checks check-ring check-centroid signoff clean check-ring
+.PHONY: all gds test checks check-ring check-centroid signoff clean
 .DELETE_ON_ERROR:
 
 all: gds
