@@ -15,7 +15,7 @@ GDS      := $(CELLS:%=build/gds/%.gds)
 LIB      := $(wildcard layout/lib/*.tcl) layout/build.tcl
 RUNS     := primitives
 
-.PHONY: all gds test signoff clean
+.PHONY: all gds hand test signoff clean
 .DELETE_ON_ERROR:
 
 all: gds
@@ -29,6 +29,12 @@ build/gds/%.gds: layout/cells/%.tcl $(LIB)
 	    layout/build.tcl > build/log/$*.build.log 2>&1 || \
 	    { cat build/log/$*.build.log; exit 1; }
 	@grep '^build:' build/log/$*.build.log
+
+# Hand analysis, rewritten whole from its script
+hand:
+	@mkdir -p docs build/hand
+	$(TCLSH) hand/analysis.tcl > build/hand/hand-analysis.md
+	mv build/hand/hand-analysis.md docs/hand-analysis.md
 
 # Own tests, then every sign-off run
 test: gds

@@ -1,0 +1,217 @@
+# ============================================================================
+# hand.tcl : hand analysis, its examples, arguments and cross-checks
+# ============================================================================
+
+source [file join $root hand analysis.tcl]
+set hand_dir [file join $test::scratch hand]
+
+# ----------------------------------------------------------------------------
+# Worked examples of the notes, at 290 K
+# ----------------------------------------------------------------------------
+
+foreach name {cmin_8 cmin_12 cmin_14 cmin_16 cmin_20 settle_14 ron_bound_14
+              pedestal_42 jitter_16 jitter_12 jitter_8} row [hand::examples 290.0] {
+    case hand_example_$name [list hand::check_example {*}$row]
+}
+
+case hand_examples_all {
+    expect_equal [hand::check_examples 290.0] 11
+}
+
+# Just past the printed precision
+case hand_example_pedestal_vth_off {
+    set value [expr {[hand::pedestal_notes 10 0.35 5 1000 3 0 0.65] * 1e3}]
+    must_fail {hand::check_example pedestal $value 42 1} {'pedestal' gives 41.125 against 42}
+}
+case hand_example_step_edges {
+    hand::check_example edge 1.2499 1.2 0.1
+    hand::check_example edge 1.1501 1.2 0.1
+    must_fail {hand::check_example edge 1.2501 1.2 0.1} {gives 1.2501 against 1.2}
+    must_fail {hand::check_example edge 1.1499 1.2 0.1} {gives 1.1499 against 1.2}
+}
+
+# The capacitance table fails at 300 K
+case hand_examples_300k {
+    must_fail {hand::check_examples 300.0} {Cmin, 16 bits \(pF\)' gives 213.468 against 206}
+}
+
+# ----------------------------------------------------------------------------
+# Arguments
+# ----------------------------------------------------------------------------
+
+case hand_options_defaults {
+    expect_equal [hand::options {}] {bits 10 vfs 1.0 fs 50e6 vdd 1.8 temp 398.15}
+    expect_equal [dict get [hand::options {-bits 12 -temp 300}] bits] 12
+}
+case hand_option_missing {
+    must_fail {hand::options {-bits}} {^hand: -bits needs a value$}
+    must_fail {hand::options {-bits 12 -vfs}} {^hand: -vfs needs a value$}
+}
+case hand_option_garbled {
+    must_fail {hand::options {-bits 1x}} {^hand: -bits '1x' is not a number$}
+    must_fail {hand::options {-fs nan}} {^hand: -fs 'nan' is not a number$}
+    must_fail {hand::options {-bits 10.5}} {-bits '10.5' is not a whole number}
+    must_fail {hand::options {-vdd -1.8}} {-vdd must be positive}
+    must_fail {hand::options {-bit 12}} {unknown argument '-bit'}
+}
+case hand_script_arguments {
+    set script [file join $root hand analysis.tcl]
+    must_fail {exec tclsh $script -temp} {hand: -temp needs a value}
+    must_fail {exec tclsh $script -temp warm} {hand: -temp 'warm' is not a number}
+}
+
+# ----------------------------------------------------------------------------
+# Worst and least over corners, both orders
+# ----------------------------------------------------------------------------
+
+case hand_extreme_orders {
+    expect_equal [hand::extreme {ss_125 69.4 tt_27 46.3} max] {ss_125 69.4}
+    expect_equal [hand::extreme {tt_27 46.3 ss_125 69.4} max] {ss_125 69.4}
+    expect_equal [hand::extreme {ss_125 69.4 tt_27 46.3} min] {tt_27 46.3}
+    expect_equal [hand::extreme {tt_27 46.3 ss_125 69.4} min] {tt_27 46.3}
+}
+case hand_extreme_bad {
+    must_fail {hand::extreme {} max} {no values}
+    must_fail {hand::extreme {a 1} worst} {max or min}
+}
+
+# Trim width: the widest margin wins whatever the order
+case hand_trim_orders {
+    set narrow {tt_27 0.62 ss_125 0.51 ff_m40 0.95}
+    set wide   {tt_27 0.70 ss_125 0.60 ff_m40 0.85}
+    expect_equal [hand::choose_trim [dict create 0.8 $narrow 0.9 $wide] 0.5e0 1.0 0.6 tt_27] 0.9
+    expect_equal [hand::choose_trim [dict create 0.9 $wide 0.8 $narrow] 0.5e0 1.0 0.6 tt_27] 0.9
+}
+case hand_trim_outside {
+    must_fail {hand::choose_trim {0.8 {tt_27 0.7 ss_125 0.49}} 0.5 1.0 0.6 tt_27} {no trim width}
+    must_fail {hand::choose_trim {0.8 {tt_27 0.7 ff_m40 1.01}} 0.5 1.0 0.6 tt_27} {no trim width}
+    must_fail {hand::choose_trim {0.8 {tt_27 0.59 ff_m40 0.7}} 0.5 1.0 0.6 tt_27} {no trim width}
+}
+
+# ----------------------------------------------------------------------------
+# Relations callable on their own
+# ----------------------------------------------------------------------------
+
+case hand_sourced_quietly {
+    foreach name {pedestal channel_charge trim_unit bootstrap_vgs noise_in main} {
+        if {[info procs hand::$name] eq ""} {
+            error "hand::$name is not defined"
+        }
+    }
+}
+case hand_pedestal_terms {
+    set charge [hand::channel_charge 1e-6 1e-6 8e-3 1.8 1.7]
+    expect_equal [format %.4g $charge] 8e-16
+    expect_equal [format %.4g [hand::channel_charge 1e-6 1e-6 8e-3 1.0 1.7]] 0
+    expect_equal [format %.4g [hand::pedestal $charge 1e-15 0.9 0.6 1e-12]] 0.0019
+}
+case hand_bootstrap_relation {
+    expect_equal [format %.4f [hand::bootstrap_vgs 300e-15 25e-15 10e-15 1.8 1.15]] 1.6262
+    must_fail {hand::ron_at 50 0.75 0.7} {does not exceed VTH}
+}
+case hand_body_effect_flat {
+    must_fail {hand::body_effect 0.75 0.74 0.80 0.9} {does not rise}
+}
+case hand_body_effect_shape {
+    set gamma 0.4
+    set phi 0.8
+    set fit [hand::body_effect 0.5 \
+        [expr {0.5 + $gamma * (sqrt($phi + 0.45) - sqrt($phi))}] \
+        [expr {0.5 + $gamma * (sqrt($phi + 0.9) - sqrt($phi))}] 0.9]
+    expect_equal [format %.3f [dict get $fit gamma]] 0.400
+    expect_equal [format %.3f [dict get $fit phi]] 0.800
+}
+case hand_side_even {
+    set saved $hand::units_per_side
+    set hand::units_per_side 7
+    set code [catch {hand::choose_side 398.15 110e-6 {area 1.778 perimeter 0.03} {apply {side {expr 0.1e-12}}}} message]
+    set hand::units_per_side $saved
+    if {!$code || ![string match "*cannot be point-symmetric*" $message]} {
+        error "an odd unit count was not refused: $message"
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Kit and limits files
+# ----------------------------------------------------------------------------
+
+case hand_limits_corners {
+    set limits [hand::read_limits [file join $root signoff sampler_full.limits.toml]]
+    expect_equal [llength [dict get $limits corners]] 17
+    expect_equal [hand::spec_max $limits noise] 110
+}
+case hand_limits_missing {
+    must_fail {hand::read_limits [file join $test::scratch none.toml]} {not found}
+    must_fail {hand::spec_max {corners {} specs {}} noise} {no spec row noise}
+}
+case hand_limits_garbled {
+    file mkdir $hand_dir
+    set path [file join $hand_dir garbled.toml]
+    set handle [open $path w]
+    puts $handle "\[\[corner\]\]\nname = \"tt_27\"\nprocess = tt\ntemp = 27"
+    close $handle
+    must_fail {hand::read_limits $path} {line 3 is not understood}
+}
+case hand_kit_parameter_missing {
+    set path [hand::pdk libs.tech combined continuous models_global.spice]
+    must_fail {hand::kit_value $path sw_mm_nothing} {no parameter sw_mm_nothing}
+}
+case hand_kit_missing {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) [file join $test::scratch no_pdk]
+    set code [catch {hand::oxide} message]
+    unset ::env(PDK_ROOT)
+    array set ::env $saved
+    if {!$code || ![string match "*not found*" $message]} {
+        error "a missing kit was not reported: $message"
+    }
+}
+case hand_kit_values {
+    expect_equal [format %.3f [dict get [hand::mim low] area]] 1.778
+    expect_equal [format %.2f [dict get [hand::mim low] perimeter]] 0.03
+    expect_equal [format %.3f [expr {[hand::oxide] * 1e3}]] 8.325
+}
+
+# ----------------------------------------------------------------------------
+# Cross-checks against simulation, 25 %
+# ----------------------------------------------------------------------------
+
+case hand_ron_against_bench {
+    set result [hand::ron_check [file join $hand_dir ron]]
+    puts [format "      hand %.2f ohm, bench %.2f ohm, error %+.1f %%" \
+        [dict get $result hand] [dict get $result bench] [expr {100 * [dict get $result error]}]]
+}
+case hand_ktc_against_noise {
+    set result [hand::ktc_check 398.15 1.166e-12 [file join $hand_dir ktc]]
+    puts [format "      hand %.2f uV, bench %.2f uV, error %+.2f %%" \
+        [expr {[dict get $result hand] * 1e6}] [expr {[dict get $result bench] * 1e6}] \
+        [expr {100 * [dict get $result error]}]]
+}
+case hand_ktc_band_short {
+    set text [hand::read_text [file join $root benches ktc_noise.sp]]
+    set short [string map {"dec 20 1m 1T" "dec 20 1m 100Meg"} $text]
+    must_fail {hand::ktc_check 398.15 1e-12 [file join $hand_dir short] $short} {holds .* % of the noise power|differ by}
+}
+case hand_agree_limits {
+    hand::agree x 1.249 1.0
+    hand::agree x 0.751 1.0
+    must_fail {hand::agree x 1.252 1.0} {differ by \+25\.2 %}
+    must_fail {hand::agree x 0.748 1.0} {differ by -25\.2 %}
+    must_fail {hand::agree x 0 1.0} {must be positive}
+}
+
+# ----------------------------------------------------------------------------
+# Whole script
+# ----------------------------------------------------------------------------
+
+case hand_script_document {
+    set text [exec tclsh [file join $root hand analysis.tcl]]
+    if {![string match "This file is generated by hand/analysis.tcl*" $text]} {
+        error "the first line does not say that the script generated it"
+    }
+    foreach needed {{| ss_125_caplow |} {| ff_m40_caphigh |} {Jitter bound}} {
+        if {[string first $needed $text] < 0} {
+            error "the document has no '$needed'"
+        }
+    }
+}

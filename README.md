@@ -4,11 +4,12 @@ eupsamplecells is a library of SKY130 layout primitives, written as Magic Tcl ge
 
 ## 1. Commands
 
-Two commands cover the work, both run from the repository root.
+Three commands cover the work, all run from the repository root.
 
 | Command | Action |
 |---|---|
 | `make` | builds every layout, netlist and view from source into `build/` |
+| `make hand` | runs the hand analysis and rewrites `docs/hand-analysis.md` from it |
 | `make test` | runs the own tests (`tests/run.tcl`), then every sign-off run |
 
 `.ci/run` installs what the commands need and then calls `make test`.
