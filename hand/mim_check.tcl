@@ -6,7 +6,7 @@ namespace eval mimhand {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
     variable cell      mim_test
     variable units     8
-    variable side      8.5
+    variable side      8.35
     variable tolerance 0.05
     variable sides     {cp cn}
 }

@@ -11,6 +11,6 @@ proc build_cell {} {
         {D N P N P D}
         {D D D D D D}
     }
-    prim::mim_array -unit 8.5 -rows 6 -columns 6 -map $map \
+    prim::mim_array -unit 8.35 -rows 6 -columns 6 -map $map \
         -placement [file join $::env(OUT) $::env(CELL).map]
 }

@@ -41,13 +41,13 @@ case mim_small {
 # Hand figure
 # ----------------------------------------------------------------------------
 
-# Nominal kit terms: 2.0 fF/um2 and dw = 0.15 um, so 149.645 fF a unit
+# Nominal kit terms: 2.0 fF/um2 and dw = 0.15 um, so 144.500 fF a unit of 8.35 um
 case mim_hand_terms {
     set terms [mimhand::coefficients nom]
     expect_equal [format %.4f [dict get $terms area]] 2.0000
     expect_equal [format %.4f [dict get $terms perimeter]] 0.1500
-    expect_equal [format %.3f [mimhand::unit_fF $terms 8.5 8.5]] 149.645
-    expect_equal [format %.1f [mimhand::side_fF $terms]] 1197.2
+    expect_equal [format %.3f [mimhand::unit_fF $terms 8.35 8.35]] 144.500
+    expect_equal [format %.1f [mimhand::side_fF $terms]] 1156.0
 }
 
 # Extracted side capacitance against the hand figure, once at tt
