@@ -293,6 +293,10 @@ proc hand::read_limits {path} {
             dict set entry $key $value
             continue
         }
+        if {[regexp {^(\w+)\s*=\s*\[((?:\s*"[^"]*"\s*,?)*)\]$} $line -> key items]} {
+            dict set entry $key [regexp -all -inline {[^",\s]+} $items]
+            continue
+        }
         error "hand: $path line $number is not understood: $line"
     }
     if {![llength $corners]} {

@@ -152,6 +152,18 @@ case hand_limits_garbled {
     close $handle
     must_fail {hand::read_limits $path} {line 3 is not understood}
 }
+case hand_limits_list_value {
+    file mkdir $hand_dir
+    set path [file join $hand_dir list.toml]
+    set handle [open $path w]
+    puts $handle "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\ntemp = 27\n\[\[spec\]\]\nname = \"cap\"\ncorners = \[\"tt_27\", \"ss_125\"\]\nmax = 1"
+    close $handle
+    expect_equal [dict get [hand::read_limits $path] specs cap corners] {tt_27 ss_125}
+    set handle [open $path w]
+    puts $handle "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\ntemp = 27\n\[\[spec\]\]\nname = \"cap\"\ncorners = \[tt_27\]"
+    close $handle
+    must_fail {hand::read_limits $path} {line 7 is not understood}
+}
 case hand_kit_parameter_missing {
     set path [hand::pdk libs.tech combined continuous models_global.spice]
     must_fail {hand::kit_value $path sw_mm_nothing} {no parameter sw_mm_nothing}
