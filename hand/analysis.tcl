@@ -171,13 +171,7 @@ proc hand::pdk {args} {
 }
 
 proc hand::read_text {path} {
-    if {![file exists $path]} {
-        error "hand: file $path not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [handsim::read_text hand file $path]
 }
 
 # Number after "name =" in a kit file; a braced value {base+corner_factor*delta}
@@ -1089,8 +1083,8 @@ proc hand::ron_check {dir {bench_text ""}} {
     variable main_fingers
     set op [dict get [operating_points {{tt 27}} $ronhand::vgs $dir] {tt 27}]
     set hand [main_ron $op $main_fingers]
-    set bench [ronhand::figure [ronhand::simulate [ronhand::bench_deck tt 27 $bench_text] \
-        $dir switch_ron] ron_vcm]
+    set deck  [handsim::bench_deck hand switch_ron $ronhand::cell tt 27 $bench_text]
+    set bench [handsim::figure hand [handsim::simulate hand $deck $dir switch_ron] ron_vcm]
     return [dict create hand $hand bench $bench error [ronhand::agree $hand $bench]]
 }
 
@@ -1108,10 +1102,10 @@ proc hand::ktc_check {temp c dir {text ""}} {
     if {$count != 2} {
         error "hand: the noise bench has no .param cs or .temp line"
     }
-    set output [ronhand::simulate $text $dir ktc_noise]
-    set total [ronhand::figure $output vn_total]
+    set output [handsim::simulate hand $text $dir ktc_noise]
+    set total [handsim::figure hand $output vn_total]
     foreach edge {vn_first vn_last} {
-        set share [expr {pow([ronhand::figure $output $edge] / $total, 2)}]
+        set share [expr {pow([handsim::figure hand $output $edge] / $total, 2)}]
         if {$share > 0.01} {
             error [format "hand: %s holds %.1f %% of the noise power" $edge [expr {100 * $share}]]
         }

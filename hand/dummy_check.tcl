@@ -2,7 +2,7 @@
 # dummy_check.tcl : hand pedestal of dummy_test against its bench
 # ============================================================================
 
-source [file join [file dirname [file normalize [info script]]] ron_check.tcl]
+source [file join [file dirname [file normalize [info script]]] sim.tcl]
 
 namespace eval dummyhand {
     variable cell      dummy_test
@@ -29,32 +29,22 @@ proc dummyhand::op_deck {corner temp} {
     variable vdd
     set main  "@m.xdut.xm1.msky130_fd_pr__nfet_01v8"
     set dummy "@m.xdut.xm2.msky130_fd_pr__nfet_01v8"
-    return [join [list \
-        "dummy_op : operating points of $cell" \
-        [ronhand::header $corner $temp $cell] \
+    set netlist [list \
         "VIN  IN  0 dc $vin" \
         "VH   H   0 dc $vin" \
         "VCK  CK  0 dc $vdd" \
         "VCKB CKB 0 dc $vdd" \
         "VB   B   0 dc 0" \
-        "xdut IN H CK CKB B $cell" \
-        ".control" \
-        "op" \
-        "let vth_main = $main\[vth\]" \
-        "let cov_main = $main\[cgdo\]" \
-        "let vth_dummy = $dummy\[vth\]" \
-        "let cov_dummy = $dummy\[cgdo\]" \
-        "echo \"vth_main = \$&vth_main\"" \
-        "echo \"cov_main = \$&cov_main\"" \
-        "echo \"vth_dummy = \$&vth_dummy\"" \
-        "echo \"cov_dummy = \$&cov_dummy\"" \
-        "alter VIN dc = 0" \
-        "alter VH dc = 0" \
-        "op" \
-        "let cgate = $main\[cgg\]" \
-        "echo \"cgate = \$&cgate\"" \
-        ".endc" \
-        ".end"] \n]
+        "xdut IN H CK CKB B $cell"]
+    set control [list op \
+        {*}[handsim::show vth_main $main\[vth\]] \
+        {*}[handsim::show cov_main $main\[cgdo\]] \
+        {*}[handsim::show vth_dummy $dummy\[vth\]] \
+        {*}[handsim::show cov_dummy $dummy\[cgdo\]] \
+        "alter VIN dc = 0" "alter VH dc = 0" op \
+        {*}[handsim::show cgate $main\[cgg\]]]
+    return [handsim::deck dummy_check "dummy_op : operating points of $cell" \
+        $cell $corner $temp $netlist $control]
 }
 
 # ----------------------------------------------------------------------------
@@ -75,7 +65,7 @@ proc dummyhand::pedestals {op} {
     variable fingers
     variable chold
     foreach name {vth_main cov_main vth_dummy cov_dummy cgate} {
-        set $name [ronhand::figure $op $name]
+        set $name [handsim::figure dummy_check $op $name]
     }
     if {$cgate <= 0 || $cov_main <= 0 || $cov_dummy <= 0} {
         error "dummy_check: gate or overlap capacitance is not positive\
@@ -91,24 +81,15 @@ proc dummyhand::pedestals {op} {
         cox $cox vth $vth_main cov $cov_main]
 }
 
-# Relative difference of a hand and a bench figure of the same sign
 proc dummyhand::agree {name hand bench} {
     variable tolerance
-    if {$bench == 0} {
-        error "dummy_check: bench $name is zero, nothing to compare with"
-    }
-    set error [expr {($hand - $bench) / double($bench)}]
-    if {abs($error) > $tolerance} {
-        error [format "dummy_check: hand %s %.3f mV and bench %.3f mV differ by %+.1f %%" \
-            $name $hand $bench [expr {100 * $error}]]
-    }
-    return $error
+    return [handsim::agree dummy_check $name mV $hand $bench $tolerance]
 }
 
 # Bench figures in mV; the dummy's step is compensated less bare
 proc dummyhand::bench_figures {text} {
-    set bare [ronhand::figure $text pedestal_bare]
-    set comp [ronhand::figure $text pedestal_comp]
+    set bare [handsim::figure dummy_check $text pedestal_bare]
+    set comp [handsim::figure dummy_check $text pedestal_comp]
     return [dict create bare $bare comp $comp step [expr {$comp - $bare}]]
 }
 
@@ -118,9 +99,8 @@ proc dummyhand::bench_figures {text} {
 proc dummyhand::run {dir {corner tt} {temp 27} {bench_text ""}} {
     variable cell
     variable bench
-    set op  [ronhand::simulate [op_deck $corner $temp] $dir dummy_op]
-    set out [ronhand::simulate [ronhand::bench_deck $corner $temp $bench_text $bench $cell] \
-        $dir $bench]
+    lassign [handsim::outputs dummy_check $cell $bench [op_deck $corner $temp] \
+        $corner $temp $dir $bench_text] op out
     set hand     [pedestals $op]
     set measured [bench_figures $out]
     set result [dict create hand $hand bench $measured]
@@ -143,10 +123,6 @@ proc dummyhand::summary {result} {
         [expr {1e15 * [dict get $hand cox]}] [expr {1e15 * [dict get $hand cov]}]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {dummyhand::run [file join $ronhand::root build hand dummy]} result]} {
-        puts stderr $result
-        exit 1
-    }
-    puts [dummyhand::summary $result]
+handsim::main [info script] {
+    dummyhand::summary [dummyhand::run [file join $handsim::root build hand dummy]]
 }

@@ -2,8 +2,9 @@
 # mim_check.tcl : MiM side capacitance by hand against extraction
 # ============================================================================
 
+source [file join [file dirname [file normalize [info script]]] sim.tcl]
+
 namespace eval mimhand {
-    variable root      [file dirname [file dirname [file normalize [info script]]]]
     variable cell      mim_test
     variable units     8
     variable side      8.35
@@ -33,9 +34,7 @@ proc mimhand::kit_param {text name} {
 # Area (fF/um2), perimeter (fF/um) and corner (fF) terms of the kit's
 # model C = ca (W + dw)(L + dw), for the capacitor corner nom, low or high
 proc mimhand::coefficients {{corner nom}} {
-    global env
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set path [file join $pdk sky130A libs.tech combined continuous parameters_cap_$corner.spice]
+    set path [file join [handsim::pdk] sky130A libs.tech combined continuous parameters_cap_$corner.spice]
     if {![file exists $path]} {
         error "mim_check: kit capacitor file $path not found"
     }
@@ -74,35 +73,23 @@ proc mimhand::side_fF {coefficients} {
 
 # Figures printed as 'name = value', the last of each name
 proc mimhand::figures {text names} {
-    set found [dict create]
-    foreach {all name value} [regexp -all -inline {(?n)^\s*(\w+)\s*=\s*(\S+)\s*$} $text] {
-        dict set found $name $value
-    }
     set result [dict create]
     foreach name $names {
-        if {![dict exists $found $name]} {
-            error "mim_check: the bench printed no '$name = value' line"
-        }
-        set value [dict get $found $name]
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "mim_check: $name '$value' is not a number"
-        }
-        dict set result $name [expr {double($value)}]
+        dict set result $name [handsim::figure mim_check $text $name]
     }
     return $result
 }
 
 proc mimhand::extract {dir} {
-    variable root
     variable cell
     if {[auto_execok signoff] eq ""} {
         error "mim_check: signoff is not installed"
     }
-    if {![file exists [file join $root build gds $cell.gds]]} {
+    if {![file exists [file join $handsim::root build gds $cell.gds]]} {
         error "mim_check: build/gds/$cell.gds not found (run make)"
     }
     file mkdir $dir
-    if {[catch {exec signoff extract [file join $root signoff primitives.toml] $cell \
+    if {[catch {exec signoff extract [file join $handsim::root signoff primitives.toml] $cell \
             --out [file join $dir log] --to $dir 2>@1} output]} {
         error "mim_check: extraction of $cell failed\n$output"
     }
@@ -111,33 +98,12 @@ proc mimhand::extract {dir} {
 
 # The committed bench on the extracted netlist at tt, 27 C
 proc mimhand::bench {netlist dir} {
-    variable root
-    global env
     if {![file exists $netlist]} {
         error "mim_check: extracted netlist $netlist not found"
     }
-    if {[auto_execok ngspice] eq ""} {
-        error "mim_check: ngspice is not installed"
-    }
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set lib [file join $pdk sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $lib]} {
-        error "mim_check: model library $lib not found"
-    }
-    set handle [open [file join $root benches mim_cap.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [file join $dir mim_cap.sp]
-    set handle [open $deck w]
-    puts $handle [join [linsert $lines 1 ".lib $lib tt" ".include $netlist" ".temp 27"] \n]
-    close $handle
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        error "mim_check: ngspice failed on $deck\n$output"
-    }
-    if {[regexp -nocase {(?n)^.*\merror\M.*$} $output line]} {
-        error "mim_check: ngspice reported an error on $deck: $line"
-    }
-    return $output
+    set lines [split [handsim::read_bench mim_check mim_cap] \n]
+    set lines [linsert $lines 1 ".lib [handsim::models mim_check] tt" ".include $netlist" ".temp 27"]
+    return [handsim::simulate mim_check [join $lines \n] $dir mim_cap]
 }
 
 # ----------------------------------------------------------------------------
@@ -170,21 +136,18 @@ proc mimhand::run {dir} {
     return [dict create hand $hand measured $measured errors [agree $hand $measured]]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {
-        foreach corner {nom low high} {
-            set terms [mimhand::coefficients $corner]
-            puts [format "cap %-4s area %.3f fF/um2, perimeter %.4f fF/um, side %.1f fF" \
-                $corner [dict get $terms area] [dict get $terms perimeter] \
-                [mimhand::side_fF $terms]]
-        }
-        set result [mimhand::run [file join $mimhand::root build hand mim]]
-        dict for {name value} [dict get $result measured] {
-            puts [format "%s %.4f pF against hand %.1f fF, error %+.2f %%" $name $value \
-                [dict get $result hand] [expr {100 * [dict get $result errors $name]}]]
-        }
-    } message]} {
-        puts stderr $message
-        exit 1
+handsim::main [info script] {
+    set lines {}
+    foreach corner {nom low high} {
+        set terms [mimhand::coefficients $corner]
+        lappend lines [format "cap %-4s area %.3f fF/um2, perimeter %.4f fF/um, side %.1f fF" \
+            $corner [dict get $terms area] [dict get $terms perimeter] \
+            [mimhand::side_fF $terms]]
     }
+    set result [mimhand::run [file join $handsim::root build hand mim]]
+    dict for {name value} [dict get $result measured] {
+        lappend lines [format "%s %.4f pF against hand %.1f fF, error %+.2f %%" $name $value \
+            [dict get $result hand] [expr {100 * [dict get $result errors $name]}]]
+    }
+    join $lines \n
 }

@@ -85,6 +85,43 @@ proc expect_equal {actual expected} {
     }
 }
 
+# Script run with PDK_ROOT at an empty folder must fail matching pattern
+proc without_kit {script pattern} {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) [file join $test::scratch no_pdk]
+    set code [catch {uplevel 1 $script} message]
+    unset ::env(PDK_ROOT)
+    array set ::env $saved
+    if {$code == 0 || ![regexp -- $pattern $message]} {
+        error "a missing kit file was not reported: $message"
+    }
+}
+
+# Committed bench with one string replaced, which must be there
+proc bench_changed {bench from to} {
+    set handle [open [file join $::root benches $bench.sp]]
+    set text [read $handle]
+    close $handle
+    set changed [string map [list $from $to] $text]
+    if {$changed eq $text} {
+        error "the bench has no '$from' to change"
+    }
+    return $changed
+}
+
+# Cases of a check with a 25 % agreement limit, run as command hand bench:
+# just inside in both senses, and just past it above and below
+proc agree_limits {name command bench} {
+    case ${name}_agree_inside [list apply {{command bench} {
+        {*}$command [expr {1.249 * $bench}] $bench
+        {*}$command [expr {0.751 * $bench}] $bench
+    }} $command $bench]
+    case ${name}_agree_past_high [list must_fail \
+        [list {*}$command [expr {1.252 * $bench}] $bench] {differ by \+25\.2 %}]
+    case ${name}_agree_past_low [list must_fail \
+        [list {*}$command [expr {0.748 * $bench}] $bench] {differ by -25\.2 %}]
+}
+
 # Magic build of one generator; returns exit status and output
 proc magic_build {cell {cell_dir ""} {kit sky130}} {
     set out [file join $test::scratch gds]

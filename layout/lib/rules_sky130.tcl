@@ -69,6 +69,7 @@ set kit_rules {
     capm_m3_space       1.34
 
     tap_nwell_space     0.13
+    tap_distance_max    15.0
     ndiff_nwell_space   0.34
     nwell_width         0.84
     nwell_pdiff_encl    0.18

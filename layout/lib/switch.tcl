@@ -59,9 +59,10 @@ proc prim::device_size {proc p} {
 # Finger geometry
 # ----------------------------------------------------------------------------
 
-# Diffusion from x0 with nf gate fingers running from y1 to y2; returns the
-# total width, the x of each contact column's cut and the x of each gate.
-proc prim::fingers {x0 W L nf y1 y2} {
+# Strip from x0 with nf gate fingers, each diffusion region holding one
+# contact column; returns the total width, the x of each contact column's
+# cut and the x of each gate.
+proc prim::finger_plan {x0 L nf} {
     set lic  [kit::rule licon_size]
     set lgs  [kit::rule licon_gate_space]
     set lend [kit::rule licon_diff_encl_end]
@@ -79,12 +80,17 @@ proc prim::fingers {x0 W L nf y1 y2} {
         lappend cuts [expr {$g + $L + $lgs}]
     }
     lset cuts end [expr {$x0 + $xtot - $lend - $lic}]
+    return [dict create xtot $xtot cuts $cuts gates $gates]
+}
 
-    paint::rect ndiff $x0 0 [expr {$x0 + $xtot}] $W
-    foreach g $gates {
+# Diffusion of that strip with its gate fingers running from y1 to y2
+proc prim::fingers {x0 W L nf y1 y2} {
+    set strip [finger_plan $x0 $L $nf]
+    paint::rect ndiff $x0 0 [expr {$x0 + [dict get $strip xtot]}] $W
+    foreach g [dict get $strip gates] {
         paint::rect poly $g $y1 [expr {$g + $L}] $y2
     }
-    return [dict create xtot $xtot cuts $cuts gates $gates]
+    return $strip
 }
 
 # Metal 1 of a column reaching the diffusion from above or below
@@ -96,17 +102,25 @@ proc prim::column_bottom {} {
     return [expr {[kit::rule licon_diff_encl_end] - [kit::rule m1_mcon_encl_end]}]
 }
 
-# Contacted source or drain column at cut x, its metal 1 from y1 to y2
-proc prim::column {cx W y1 y2} {
+# Diffusion contact at cut x with its li, no metal 1
+proc prim::contact {cx W} {
     set lic    [kit::rule licon_size]
     set lend   [kit::rule licon_diff_encl_end]
     set li_end [kit::rule li_licon_encl_end]
-    set m1enc  [kit::rule m1_mcon_encl]
+    set cx2 [expr {$cx + $lic}]
+    paint::rect li $cx [expr {$lend - $li_end}] $cx2 [expr {$W - $lend + $li_end}]
+    paint::rect ndc $cx $lend $cx2 [expr {$W - $lend}]
+}
+
+# Contacted source or drain column at cut x, its metal 1 from y1 to y2
+proc prim::column {cx W y1 y2} {
+    set lic   [kit::rule licon_size]
+    set lend  [kit::rule licon_diff_encl_end]
+    set m1enc [kit::rule m1_mcon_encl]
     set cx2 [expr {$cx + $lic}]
     set box [list [expr {$cx - $m1enc}] $y1 [expr {$cx2 + $m1enc}] $y2]
-    paint::rect li $cx [expr {$lend - $li_end}] $cx2 [expr {$W - $lend + $li_end}]
+    contact $cx $W
     paint::rect m1 {*}$box
-    paint::rect ndc $cx $lend $cx2 [expr {$W - $lend}]
     paint::rect mcon $cx $lend $cx2 [expr {$W - $lend}]
     return $box
 }
@@ -115,8 +129,11 @@ proc prim::gate_bar_height {} {
     return [expr {[kit::rule licon_size] + 2 * [kit::rule licon_poly_encl_end]}]
 }
 
-# Poly bar from x1 to x2 with its bottom at y, contacted to a metal 1 strap
-proc prim::gate_bar {x1 x2 y} {
+# Poly bar joining the gates of length L, its bottom at y, contacted to a
+# metal 1 strap
+proc prim::gate_bar {gates L y} {
+    set x1 [expr {[lindex $gates 0] - 0.1}]
+    set x2 [expr {[lindex $gates end] + $L + 0.1}]
     set lic    [kit::rule licon_size]
     set pc_enc [kit::rule licon_poly_encl_end]
     set li_end [kit::rule li_licon_encl_end]
@@ -136,6 +153,34 @@ proc prim::gate_bar {x1 x2 y} {
     return $strap
 }
 
+# Buses busw high a gap above and below a strip W high, and the bottom of
+# the gate bar a gap below the lower bus; buses as {bottom top}
+proc prim::bus_stack {W busw} {
+    set gap 0.3
+    set upper_bot [expr {$W + $gap}]
+    set lower_top [expr {-$gap}]
+    set lower_bot [expr {$lower_top - $busw}]
+    set bar_top   [expr {$lower_bot - $gap}]
+    return [dict create gap $gap \
+        upper   [list $upper_bot [expr {$upper_bot + $busw}]] \
+        lower   [list $lower_bot $lower_top] \
+        bar_bot [expr {$bar_top - [gate_bar_height]}]]
+}
+
+# Contacted p-tap a diffusion space left of x = 0, or right of xend when
+# given; returns its left edge and its metal 1 box
+proc prim::body_tap {W {xend ""}} {
+    set tap_w [expr {[kit::rule licon_size] + 2 * [kit::rule licon_diff_encl]}]
+    if {$xend eq ""} {
+        set x2 [expr {-[kit::rule diff_space]}]
+        set x1 [expr {$x2 - $tap_w}]
+    } else {
+        set x1 [expr {$xend + [kit::rule diff_space]}]
+        set x2 [expr {$x1 + $tap_w}]
+    }
+    return [dict create x1 $x1 m1 [tap::strip ptap $x1 0 $x2 $W]]
+}
+
 # ----------------------------------------------------------------------------
 # Switch
 # ----------------------------------------------------------------------------
@@ -147,15 +192,10 @@ proc prim::gate_bar {x1 x2 y} {
 # Paints without ports; returns the port boxes (S D G, B or W) and the
 # total width xtot.
 proc prim::switch_device {W L nf body busw} {
-    set gap 0.3
-
-    # Vertical stack
-    set src_bot  [expr {$W + $gap}]
-    set src_top  [expr {$src_bot + $busw}]
-    set drn_top  [expr {-$gap}]
-    set drn_bot  [expr {$drn_top - $busw}]
-    set bar_top  [expr {$drn_bot - $gap}]
-    set bar_bot  [expr {$bar_top - [gate_bar_height]}]
+    set stack [bus_stack $W $busw]
+    lassign [dict get $stack upper] src_bot src_top
+    lassign [dict get $stack lower] drn_bot drn_top
+    set bar_bot [dict get $stack bar_bot]
 
     # Diffusion, gates and columns
     set strip [fingers 0 $W $L $nf $bar_bot [expr {$W + [kit::rule poly_endcap]}]]
@@ -177,10 +217,9 @@ proc prim::switch_device {W L nf body busw} {
     }
 
     # Body tie beside the first source column
-    set tap_w [expr {[kit::rule licon_size] + 2 * [kit::rule licon_diff_encl]}]
-    set tap_x2 [expr {-[kit::rule diff_space]}]
-    set tap_x1 [expr {$tap_x2 - $tap_w}]
-    set tap_m1 [tap::strip ptap $tap_x1 0 $tap_x2 $W]
+    set tap    [body_tap $W]
+    set tap_x1 [dict get $tap x1]
+    set tap_m1 [dict get $tap m1]
     if {$body eq "isolated"} {
         # Body tied to the source through the source bus
         set src_x1 [lindex $tap_m1 0]
@@ -192,9 +231,7 @@ proc prim::switch_device {W L nf body busw} {
     set drain  [list $drn_x1 $drn_bot $drn_x2 $drn_top]
     paint::rect m1 {*}$source
     paint::rect m1 {*}$drain
-    set bar_x1 [expr {[lindex $gates 0] - 0.1}]
-    set bar_x2 [expr {[lindex $gates end] + $L + 0.1}]
-    set strap [gate_bar $bar_x1 $bar_x2 $bar_bot]
+    set strap [gate_bar $gates $L $bar_bot]
     set ports [dict create xtot $xtot S $source D $drain G $strap]
 
     if {$body eq "ptap"} {
@@ -224,17 +261,23 @@ proc prim::switch_device {W L nf body busw} {
     return $ports
 }
 
-# Checked bus width and body of a switch
-proc prim::switch_extras {proc p} {
+# Checked bus width
+proc prim::bus_width {proc p} {
     set busw [number $proc bus [dict get $p bus]]
-    set body [dict get $p body]
     if {$busw < [kit::rule m1_width]} {
         error "$proc: bus $busw is below the metal 1 minimum [kit::rule m1_width]"
     }
+    on_grid $proc bus $busw
+    return $busw
+}
+
+# Checked bus width and body of a switch
+proc prim::switch_extras {proc p} {
+    set busw [bus_width $proc $p]
+    set body [dict get $p body]
     if {$body ni {ptap isolated}} {
         error "$proc: unknown body '$body' (ptap or isolated)"
     }
-    on_grid $proc bus $busw
     return [list $busw $body]
 }
 

@@ -86,15 +86,12 @@ proc prim::switch_pair {args} {
 
     # Gate bars
     foreach side {A B} bar_bot [list $barA_bot $barB_bot] {
-        set bx1 [expr {[lindex $gates($side) 0] - 0.1}]
-        set bx2 [expr {[lindex $gates($side) end] + $L + 0.1}]
-        dict set ports G$side [gate_bar $bx1 $bx2 $bar_bot]
+        dict set ports G$side [gate_bar $gates($side) $L $bar_bot]
     }
 
     # Body ties at both ends
-    set tap_w [expr {$lic + 2 * [kit::rule licon_diff_encl]}]
-    dict set ports B [tap::strip ptap [expr {-$space - $tap_w}] 0 [expr {-$space}] $W]
-    tap::strip ptap [expr {$xend + $space}] 0 [expr {$xend + $space + $tap_w}] $W
+    dict set ports B [dict get [body_tap $W] m1]
+    body_tap $W $xend
 
     foreach name {SA DA GA SB DB GB} {
         paint::port $name [expr {[string index $name 0] eq "G" ? "m1" : "m2"}] \

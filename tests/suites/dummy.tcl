@@ -83,24 +83,14 @@ case dummy_figure_garbled {
         {'nan' is not a number}
 }
 
-# The committed bench, changed
-proc dummy_bench_changed {from to} {
-    set handle [open [file join $::root benches dummy_pedestal.sp]]
-    set text [read $handle]
-    close $handle
-    set changed [string map [list $from $to] $text]
-    if {$changed eq $text} {
-        error "the bench has no '$from' to change"
-    }
-    return $changed
-}
+# Bench with a figure removed or the dummy's gate swapped
 case dummy_bench_echo_removed {
-    set text [dummy_bench_changed {echo "pedestal_comp = $&comp"} {}]
+    set text [bench_changed dummy_pedestal {echo "pedestal_comp = $&comp"} {}]
     must_fail {dummyhand::run [file join $dummy_dir echo] tt 27 $text} \
         {no 'pedestal_comp = value' line}
 }
 case dummy_gate_swapped {
-    set text [dummy_bench_changed {xcomp INC HC CK CKB B} {xcomp INC HC CK OFF B}]
+    set text [bench_changed dummy_pedestal {xcomp INC HC CK CKB B} {xcomp INC HC CK OFF B}]
     must_fail {dummyhand::run [file join $dummy_dir swapped] tt 27 $text} \
         {hand step .* differ by|bench step is zero}
 }

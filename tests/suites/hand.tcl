@@ -169,14 +169,7 @@ case hand_kit_parameter_missing {
     must_fail {hand::kit_value $path sw_mm_nothing} {no parameter sw_mm_nothing}
 }
 case hand_kit_missing {
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) [file join $test::scratch no_pdk]
-    set code [catch {hand::oxide} message]
-    unset ::env(PDK_ROOT)
-    array set ::env $saved
-    if {!$code || ![string match "*not found*" $message]} {
-        error "a missing kit was not reported: $message"
-    }
+    without_kit {hand::oxide} {not found}
 }
 case hand_kit_values {
     expect_equal [format %.3f [dict get [hand::mim low] area]] 1.778

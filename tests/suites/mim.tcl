@@ -98,14 +98,7 @@ case mim_kit_param_garbled {
         ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}"} \n]} {'2e-15x' is not a number}
 }
 case mim_kit_file_missing {
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) [file join $test::scratch no_pdk]
-    set code [catch {mimhand::coefficients nom} message]
-    unset ::env(PDK_ROOT)
-    array set ::env $saved
-    if {$code == 0 || ![regexp {kit capacitor file .* not found} $message]} {
-        error "a missing kit file was not reported: $message"
-    }
+    without_kit {mimhand::coefficients nom} {kit capacitor file .* not found}
 }
 case mim_netlist_missing {
     must_fail {mimhand::bench [file join $mim_dir absent.spice] $mim_dir} \

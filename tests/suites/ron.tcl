@@ -14,16 +14,7 @@ case ron_hand_tt {
 }
 
 # Agreement limit, both senses
-case ron_agree_inside {
-    ronhand::agree 61.9 50.0
-    ronhand::agree 38.1 50.0
-}
-case ron_agree_past_high {
-    must_fail {ronhand::agree 62.6 50.0} {differ by \+25\.2 %}
-}
-case ron_agree_past_low {
-    must_fail {ronhand::agree 37.4 50.0} {differ by -25\.2 %}
-}
+agree_limits ron ronhand::agree 50.0
 case ron_factor_two {
     must_fail {ronhand::agree 46.3 [expr {2 * 52.9}]} {differ by}
     must_fail {ronhand::agree [expr {2 * 46.3}] 52.9} {differ by}
@@ -31,13 +22,7 @@ case ron_factor_two {
 
 # A bench with gate and well pins swapped is caught
 case ron_swapped_terminal {
-    set handle [open [file join $root benches switch_ron.sp]]
-    set text [read $handle]
-    close $handle
-    set swapped [string map {"xdut S D G W" "xdut S D W G"} $text]
-    if {$swapped eq $text} {
-        error "the bench has no 'xdut S D G W' line to swap"
-    }
+    set swapped [bench_changed switch_ron "xdut S D G W" "xdut S D W G"]
     must_fail {ronhand::run [file join $ron_dir swapped] tt 27 $swapped} {differ by|not a number}
 }
 
@@ -61,12 +46,5 @@ case ron_below_threshold {
 
 # Missing model library
 case ron_models_missing {
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) [file join $test::scratch no_pdk]
-    set code [catch {ronhand::run [file join $ron_dir nomodel]} message]
-    unset ::env(PDK_ROOT)
-    array set ::env $saved
-    if {$code == 0 || ![regexp {model library .* not found} $message]} {
-        error "a missing model library was not reported: $message"
-    }
+    without_kit {ronhand::run [file join $ron_dir nomodel]} {model library .* not found}
 }

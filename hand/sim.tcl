@@ -1,0 +1,133 @@
+# ============================================================================
+# sim.tcl : ngspice runs and figures for the hand checks
+# ============================================================================
+
+namespace eval handsim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Last "name = value" line of a simulator output
+proc handsim::figure {who text name} {
+    set pattern "(?n)^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$"
+    set found [regexp -all -inline $pattern $text]
+    if {[llength $found] == 0} {
+        error "$who: no '$name = value' line in the output"
+    }
+    set value [lindex $found end]
+    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        error "$who: $name '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+# Kit root, PDK_ROOT or the default install
+proc handsim::pdk {} {
+    global env
+    return [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+}
+
+proc handsim::models {who} {
+    set lib [file join [pdk] sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $lib]} {
+        error "$who: model library $lib not found"
+    }
+    return $lib
+}
+
+# Models, schematic, supply and temperature of a deck
+proc handsim::header {who cell corner temp} {
+    variable root
+    return [join [list \
+        ".lib [models $who] $corner" \
+        ".include [file join $root cells $cell.spice]" \
+        ".param vdd = 1.8" \
+        ".temp $temp"] \n]
+}
+
+# Text of a file, what naming it in the error
+proc handsim::read_text {who what path} {
+    if {![file exists $path]} {
+        error "$who: $what $path not found"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc handsim::read_bench {who bench} {
+    variable root
+    return [read_text $who bench [file join $root benches $bench.sp]]
+}
+
+# A bench deck as committed, or the given text, with the header added
+proc handsim::bench_deck {who bench cell corner temp {text ""}} {
+    if {$text eq ""} {
+        set text [read_bench $who $bench]
+    }
+    set lines [split $text \n]
+    return [join [linsert $lines 1 [header $who $cell $corner $temp]] \n]
+}
+
+# Control lines that print a value as 'name = value'
+proc handsim::show {name value} {
+    return [list "let $name = $value" "echo \"$name = \$&$name\""]
+}
+
+# Deck of a title, the header, netlist lines and a control block
+proc handsim::deck {who title cell corner temp netlist control} {
+    return [join [list $title [header $who $cell $corner $temp] {*}$netlist \
+        .control {*}$control .endc .end] \n]
+}
+
+proc handsim::simulate {who deck dir name} {
+    if {[auto_execok ngspice] eq ""} {
+        error "$who: ngspice is not installed"
+    }
+    file mkdir $dir
+    set path [file join $dir $name.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    if {[catch {exec ngspice -b $path 2>@1} output]} {
+        error "$who: ngspice failed on $path\n$output"
+    }
+    if {[regexp -nocase {(?n)^.*\merror\M.*$} $output line]} {
+        error "$who: ngspice reported an error on $path: $line"
+    }
+    return $output
+}
+
+# Outputs of an operating-point deck and of a committed bench
+proc handsim::outputs {who cell bench op corner temp dir {text ""}} {
+    set op_output [simulate $who $op $dir op]
+    set deck [bench_deck $who $bench $cell $corner $temp $text]
+    return [list $op_output [simulate $who $deck $dir $bench]]
+}
+
+# Relative difference of a hand figure from its bench figure
+proc handsim::agree {who what unit hand bench tolerance} {
+    if {$bench == 0} {
+        error "$who: bench $what is zero, no comparison"
+    }
+    set error [expr {($hand - $bench) / $bench}]
+    if {abs($error) > $tolerance} {
+        error [format "%s: hand %s %.4g %s and bench %s %.4g %s differ by %+.1f %%" \
+            $who $what $hand $unit $what $bench $unit [expr {100 * $error}]]
+    }
+    return $error
+}
+
+# Command-line run of a hand check when tclsh runs the given file: the
+# body's result, or its error
+proc handsim::main {file body} {
+    global argv0
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $file]} {
+        return
+    }
+    if {[catch {uplevel #0 $body} result]} {
+        puts stderr $result
+        exit 1
+    }
+    puts $result
+}
