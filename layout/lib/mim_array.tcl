@@ -9,13 +9,6 @@ namespace eval prim {
     variable mim_tracks {P D N}
 }
 
-proc prim::on_grid {proc name value} {
-    if {abs([paint::snap $value] - $value) > 1e-9} {
-        error "$proc: $name $value is off the [kit::rule grid] um grid"
-    }
-    return $value
-}
-
 # Map checks: equal rows of P, N and D, both sides present
 proc prim::mim_map {map rows columns} {
     if {[llength $map] != $rows} {

@@ -38,6 +38,7 @@ proc prim::on_grid {proc name value} {
     if {abs([paint::snap $value] - $value) > 1e-9} {
         error "$proc: $name $value is off the [kit::rule grid] um grid"
     }
+    return $value
 }
 
 # Width, length and fingers of a switch; returns them checked
