@@ -4,17 +4,14 @@ eupsamplecells is a library of SKY130 layout primitives, written as Magic Tcl ge
 
 ## 1. Commands
 
-Three commands cover the work, all run from the repository root.
+Two commands cover the work, both run from the repository root.
 
 | Command | Action |
 |---|---|
 | `make` | builds every layout, netlist and view from source into `build/` |
-| `make hand` | runs the hand analysis and rewrites `docs/hand-analysis.md` from it |
-| `make test` | runs the own tests (`tests/run.tcl`), then every sign-off run |
+| `make test` | runs the own tests (`tests/run.tcl`) and the own layout checks, then every sign-off run |
 
-`.ci/run` installs what the commands need and then calls `make test`.
-
-`make check-centroid` builds the MiM test array and runs the array placement check `checks/centroid.tcl`, which reads the unit map back from a Magic extraction of the layout. It fails when the map is not point-symmetric, when the centroid of either side lies more than 1/(4n) of a pitch from the array centre for n units a side, when the dummy ring is not complete, or when the layout disagrees with the placement file that the generator wrote beside the GDS.
+`.ci/run` installs what the commands need and then calls `make test`. `make hand` runs the hand analysis and rewrites `docs/hand-analysis.md` from it.
 
 ## 2. Tools
 
@@ -25,6 +22,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 ## 3. Own checks
 
 `make check-ring` builds `ring_test` and reads its layout back in Magic. It fails when the tap diffusion or the metal 1 of any guard ring in the cell does not form one closed loop around the ring's inner box, which extraction and LVS cannot see because a cut ring is still one net. `make check-ring RING_CELL=NAME` checks another cell that `guard_ring` has drawn.
+
+`make check-centroid` builds the MiM test array and runs the array placement check `checks/centroid.tcl`, which reads the unit map back from a Magic extraction of the layout. It fails when the map is not point-symmetric, when the centroid of either side lies more than 1/(4n) of a pitch from the array centre for n units a side, when the dummy ring is not complete, or when the layout disagrees with the placement file that the generator wrote beside the GDS.
 
 ## 4. Layout of the repository
 
