@@ -3,6 +3,7 @@
 # ============================================================================
 
 namespace eval centroid {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable model sky130_fd_pr__cap_mim_m3_1
     # Side letter of each pair of top and bottom plate nets
     variable nets {P {TOPP BOTP} N {TOPN BOTN} D {DUMMY DUMMY}}
@@ -209,6 +210,7 @@ proc centroid::problems {layout {placed ""}} {
 
 # Extract the GDS in Magic; returns the .ext file
 proc centroid::extract {gds cell work} {
+    variable root
     global env
     if {![file exists $gds]} {
         error "centroid: layout $gds not found"
@@ -217,7 +219,10 @@ proc centroid::extract {gds cell work} {
         error "centroid: magic is not installed"
     }
     set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set tech [file join $pdk sky130A libs.tech magic sky130A.tech]
+    source [file join $root layout lib kit.tcl]
+    kit::load [expr {[info exists env(KIT)] && $env(KIT) ne "" ? $env(KIT) : "sky130"}]
+    set name [kit::rule tech]
+    set tech [file join $pdk $name libs.tech magic $name.tech]
     if {![file exists $tech]} {
         error "centroid: Magic technology $tech not found"
     }

@@ -165,30 +165,15 @@ proc hand::options {arguments} {
 # ----------------------------------------------------------------------------
 
 proc hand::pdk {args} {
-    global env
-    set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    return [file join $pdk sky130A {*}$args]
+    return [file join [handsim::pdk] sky130A {*}$args]
 }
 
 proc hand::read_text {path} {
     return [handsim::read_text hand file $path]
 }
 
-# Number after "name =" in a kit file; a braced value {base+corner_factor*delta}
-# is evaluated with the corner factor of 1
 proc hand::kit_value {path name} {
-    set text [read_text $path]
-    set pattern "(?:^|\[\\s+\])[string map {. \\.} $name]\\s*=\\s*(\\{\[^\}\]*\\}|\\S+)"
-    if {![regexp $pattern $text -> value]} {
-        error "hand: no parameter $name in $path"
-    }
-    if {[regexp {^\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}$} $value -> base delta]} {
-        set value [expr {$base + $delta}]
-    }
-    if {![string is double -strict $value]} {
-        error "hand: parameter $name in $path is '$value', not a number"
-    }
-    return [expr {double($value)}]
+    return [handsim::kit_value hand $path $name]
 }
 
 # Gate oxide capacitance of nfet_01v8 from its model's toxe and epsrox
@@ -339,10 +324,7 @@ proc hand::op_deck {process temps vdd} {
     variable bottom_width
     variable bottom_length
     variable trim_length
-    set library [pdk libs.tech combined sky130.lib.spice]
-    if {![file exists $library]} {
-        error "hand: model library $library not found"
-    }
+    set library [handsim::models hand]
     set vcm [expr {$vdd / 2.0}]
     set nfet sky130_fd_pr__nfet_01v8
     set lines [list "hand_op : operating points of the sampler devices, $process" \
@@ -1070,12 +1052,7 @@ proc hand::agree {name hand bench} {
     if {$hand <= 0 || $bench <= 0} {
         error "hand: $name must be positive (hand $hand, bench $bench)"
     }
-    set error [expr {($hand - $bench) / $bench}]
-    if {abs($error) > $ronhand::tolerance} {
-        error [format "hand: hand %s %.4g and bench %s %.4g differ by %+.1f %%" \
-            $name $hand $name $bench [expr {100 * $error}]]
-    }
-    return $error
+    return [handsim::agree hand $name "" $hand $bench $ronhand::tolerance]
 }
 
 # Main switch Ron of the hand table at tt_27 against the switch bench

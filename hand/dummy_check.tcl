@@ -9,9 +9,6 @@ namespace eval dummyhand {
     variable bench     dummy_pedestal
     variable vin       0.9
     variable vdd       1.8
-    variable width     1.5
-    variable length    0.15
-    variable fingers   4
     variable chold     1e-12
     variable tolerance 0.25
 }
@@ -58,11 +55,9 @@ proc dummyhand::op_deck {corner temp} {
 # channel charge. Returns pedestals in mV: bare, step of the dummy, and
 # compensated.
 proc dummyhand::pedestals {op} {
+    variable cell
     variable vin
     variable vdd
-    variable width
-    variable length
-    variable fingers
     variable chold
     foreach name {vth_main cov_main vth_dummy cov_dummy cgate} {
         set $name [handsim::figure dummy_check $op $name]
@@ -71,10 +66,13 @@ proc dummyhand::pedestals {op} {
         error "dummy_check: gate or overlap capacitance is not positive\
                (gate $cgate F, overlaps $cov_main F and $cov_dummy F)"
     }
-    set area [expr {$fingers * $width * $length}]
+    foreach name {area area_dummy} instance {XM1 XM2} {
+        set device [handsim::device dummy_check $cell $instance]
+        set $name [expr {[dict get $device m] * [dict get $device w] * [dict get $device l]}]
+    }
     set cox  [expr {$cgate / $area}]
     set q_main  [expr {$area * $cox * max(0.0, $vdd - $vin - $vth_main)}]
-    set q_dummy [expr {$area / 2.0 * $cox * max(0.0, $vdd - $vin - $vth_dummy)}]
+    set q_dummy [expr {$area_dummy * $cox * max(0.0, $vdd - $vin - $vth_dummy)}]
     set bare [expr {-1e3 * ($q_main / 2.0 + $cov_main * ($vin + $vth_main)) / $chold}]
     set step [expr {1e3 * ($q_dummy + 2.0 * $cov_dummy * $vdd) / $chold}]
     return [dict create bare $bare step $step comp [expr {$bare + $step}] \

@@ -6,8 +6,6 @@ source [file join [file dirname [file normalize [info script]]] sim.tcl]
 
 namespace eval mimhand {
     variable cell      mim_test
-    variable units     8
-    variable side      8.35
     variable tolerance 0.05
     variable sides     {cp cn}
 }
@@ -16,37 +14,16 @@ namespace eval mimhand {
 # Kit values
 # ----------------------------------------------------------------------------
 
-# One '.param NAME = {A+corner_factor*B}' of a kit parameter file, at
-# corner_factor 1 and without Monte Carlo
-proc mimhand::kit_param {text name} {
-    set pattern "(?n)^\\.param\\s+$name\\s*=\\s*\\{(\[^+\}\]+)\\+corner_factor\\*(\[^\}\]+)\\}"
-    if {![regexp $pattern $text -> base shift]} {
-        error "mim_check: no '$name' parameter in the kit's capacitor file"
-    }
-    foreach value [list $base $shift] {
-        if {![string is double -strict $value]} {
-            error "mim_check: $name term '$value' is not a number"
-        }
-    }
-    return [expr {$base + $shift}]
-}
-
 # Area (fF/um2), perimeter (fF/um) and corner (fF) terms of the kit's
 # model C = ca (W + dw)(L + dw), for the capacitor corner nom, low or high
 proc mimhand::coefficients {{corner nom}} {
     set path [file join [handsim::pdk] sky130A libs.tech combined continuous parameters_cap_$corner.spice]
-    if {![file exists $path]} {
-        error "mim_check: kit capacitor file $path not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [coefficients_of $text]
+    return [coefficients_of [handsim::read_text mim_check "kit capacitor file" $path]]
 }
 
 proc mimhand::coefficients_of {text} {
-    set ca [expr {[kit_param $text sw_cap_mim_ca] * 1e15}]
-    set dw [expr {[kit_param $text sw_cap_mim_dw] * 1e6}]
+    set ca [expr {[handsim::kit_value_of mim_check $text sw_cap_mim_ca] * 1e15}]
+    set dw [expr {[handsim::kit_value_of mim_check $text sw_cap_mim_dw] * 1e6}]
     if {$ca <= 0} {
         error "mim_check: area capacitance $ca fF/um2 is not positive"
     }
@@ -61,10 +38,11 @@ proc mimhand::unit_fF {coefficients width length} {
         + [dict get $coefficients corner]}]
 }
 
+# One side as drawn: the P side's instance line of the schematic
 proc mimhand::side_fF {coefficients} {
-    variable units
-    variable side
-    return [expr {$units * [unit_fF $coefficients $side $side]}]
+    variable cell
+    set unit [handsim::device mim_check $cell XCP]
+    return [expr {[dict get $unit m] * [unit_fF $coefficients [dict get $unit w] [dict get $unit l]]}]
 }
 
 # ----------------------------------------------------------------------------

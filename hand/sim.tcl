@@ -55,6 +55,52 @@ proc handsim::read_text {who what path} {
     return $text
 }
 
+# Value of 'name = value' in a kit file's text; a braced value
+# {base+corner_factor*delta} is taken at the corner factor of 1
+proc handsim::kit_value_of {who text name {source "the kit file"}} {
+    set pattern "(?:^|\[\\s+\])[string map {. \\.} $name]\\s*=\\s*(\\{\[^\}\]*\\}|\\S+)"
+    if {![regexp $pattern $text -> value]} {
+        error "$who: no parameter $name in $source"
+    }
+    if {[regexp {^\{([-+0-9.eE]+)\+corner_factor\*([-+0-9.eE]+)\}$} $value -> base delta]} {
+        set value [expr {$base + $delta}]
+    }
+    if {![string is double -strict $value]} {
+        error "$who: parameter $name in $source is '$value', not a number"
+    }
+    return [expr {double($value)}]
+}
+
+proc handsim::kit_value {who path name} {
+    return [kit_value_of $who [read_text $who "kit file" $path] $name $path]
+}
+
+# W, L (um) and multiplier of one instance line of a committed schematic
+proc handsim::device {who cell instance} {
+    variable root
+    set text [read_text $who schematic [file join $root cells $cell.spice]]
+    return [device_of $who $text $cell $instance]
+}
+
+proc handsim::device_of {who text cell instance} {
+    if {![regexp -nocase -line "^[string map {. \\.} $instance]\\s.*$" $text line]} {
+        error "$who: no instance $instance in the schematic of $cell"
+    }
+    set sizes [dict create m 1]
+    foreach key {w l m} {
+        if {[regexp -nocase "\\m$key=(\\S+)" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "$who: $instance of $cell has $key='$value', not a number"
+            }
+            dict set sizes $key $value
+        }
+    }
+    if {![dict exists $sizes w] || ![dict exists $sizes l]} {
+        error "$who: $instance of $cell has no W and L"
+    }
+    return $sizes
+}
+
 proc handsim::read_bench {who bench} {
     variable root
     return [read_text $who bench [file join $root benches $bench.sp]]
@@ -112,7 +158,8 @@ proc handsim::agree {who what unit hand bench tolerance} {
     }
     set error [expr {($hand - $bench) / $bench}]
     if {abs($error) > $tolerance} {
-        error [format "%s: hand %s %.4g %s and bench %s %.4g %s differ by %+.1f %%" \
+        set unit [expr {$unit eq "" ? "" : " $unit"}]
+        error [format "%s: hand %s %.4g%s and bench %s %.4g%s differ by %+.1f %%" \
             $who $what $hand $unit $what $bench $unit [expr {100 * $error}]]
     }
     return $error

@@ -11,8 +11,7 @@ proc build_cell {} {
     }]
 
     # Dummy to the right, its tap clear of the switch diffusion
-    set tap_w [expr {[kit::rule licon_size] + 2 * [kit::rule licon_diff_encl]}]
-    set dx [paint::snap [expr {[dict get $served xtot] + 2 * [kit::rule diff_space] + $tap_w}]]
+    set dx [paint::snap [expr {[dict get $served xtot] + 2 * [kit::rule diff_space] + [tap::width]}]]
     set dummy [paint::placed $dx 0 {D "" G CKB B ""} {
         prim::dummy -width $W -length $L -fingers $N
     }]

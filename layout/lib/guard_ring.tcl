@@ -12,7 +12,7 @@ namespace eval prim {
 #   and holds its n-tap loop centred in it. Diffusion, local interconnect
 #   and metal 1 each run the whole loop, with cuts along every side.
 proc prim::guard_ring {args} {
-    set minimum [expr {[kit::rule licon_size] + 2 * [kit::rule licon_diff_encl]}]
+    set minimum [tap::width]
     set p [options guard_ring [list box {} type ptap width $minimum pin {}] $args]
     set box  [dict get $p box]
     set type [dict get $p type]
@@ -35,11 +35,8 @@ proc prim::guard_ring {args} {
     if {$w < $minimum - 1e-9} {
         error "guard_ring: width $w is below the kit minimum $minimum"
     }
-    foreach value [list $w {*}$box] {
-        if {abs([paint::snap $value] - $value) > 1e-9} {
-            error "guard_ring: width and box must lie on the [kit::rule grid] um grid (got $value)"
-        }
-    }
+    on_grid guard_ring width $w box [lindex $box 0] box [lindex $box 1] \
+        box [lindex $box 2] box [lindex $box 3]
     if {$pin eq ""} {
         set pin [string toupper $type]
     }

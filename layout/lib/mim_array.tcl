@@ -98,14 +98,11 @@ proc prim::mim_array {args} {
     if {$bw < $track_min} {
         error "mim_array: bus $bw is below the via landing width $track_min"
     }
-    foreach value [list $s $tw $sw $bw] name {unit track stub bus} {
-        on_grid mim_array $name $value
-    }
+    on_grid mim_array unit $s track $tw stub $sw bus $bw
     mim_map $map $rows $columns
 
     # Rule values
     set e3    [kit::rule capm_m3_encl]
-    set ecc   [kit::rule capm_via3_encl]
     set clear [kit::rule capm_m3_space]
     set gap   [kit::rule m3_space]
     set wide  [kit::rule m3_wide_space]

@@ -30,7 +30,6 @@ proc prim::mirror_dummy {x L y} {
     set lic    [kit::rule licon_size]
     set side   [kit::rule licon_poly_encl]
     set end    [kit::rule licon_poly_encl_end]
-    set li_end [kit::rule li_licon_encl_end]
 
     set pcx1 [paint::snap [expr {$x + ($L - $lic) / 2.0}]]
     set pcx2 [expr {$pcx1 + $lic}]
@@ -39,9 +38,7 @@ proc prim::mirror_dummy {x L y} {
     paint::rect poly $x [expr {-[kit::rule poly_endcap]}] [expr {$x + $L}] [expr {$pcy2 + $end}]
     paint::rect poly [expr {min($x, $pcx1 - $side)}] [expr {$pcy1 - $end}] \
         [expr {max($x + $L, $pcx2 + $side)}] [expr {$pcy2 + $end}]
-    paint::rect li [expr {$pcx1 - $li_end}] $pcy1 [expr {$pcx2 + $li_end}] $pcy2
-    paint::rect pc $pcx1 $pcy1 $pcx2 $pcy2
-    paint::rect mcon $pcx1 $pcy1 $pcx2 $pcy2
+    poly_contact $pcx1 $pcy1 $pcx2 $pcy2
 }
 
 # Mirror geometry
@@ -60,8 +57,7 @@ proc prim::mirror {args} {
     if {$nf < 2 || $nf % 2} {
         error "mirror: fingers must be even and at least 2 (got $nf), each drain serves two gates"
     }
-    on_grid mirror width $W
-    on_grid mirror length $L
+    on_grid mirror width $W length $L
 
     # Units, then gates with a dummy at each end
     set order [mirror_order [expr {$nf / 2}] [expr {$ratio * $nf / 2}]]

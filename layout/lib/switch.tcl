@@ -2,7 +2,10 @@
 # switch.tcl : finger-parameterised NMOS switch
 # ============================================================================
 
-namespace eval prim {}
+namespace eval prim {
+    # Clearance from a diffusion strip to its buses, tracks and gate bars
+    variable route_gap 0.3
+}
 
 # Argument checks shared by the primitives
 proc prim::number {proc name value} {
@@ -34,9 +37,12 @@ proc prim::options {proc defaults arguments} {
     return $result
 }
 
-proc prim::on_grid {proc name value} {
-    if {abs([paint::snap $value] - $value) > 1e-9} {
-        error "$proc: $name $value is off the [kit::rule grid] um grid"
+# Each name and value on the kit grid; returns the last value
+proc prim::on_grid {proc args} {
+    foreach {name value} $args {
+        if {abs([paint::snap $value] - $value) > 1e-9} {
+            error "$proc: $name $value is off the [kit::rule grid] um grid"
+        }
     }
     return $value
 }
@@ -137,7 +143,6 @@ proc prim::gate_bar {gates L y} {
     set x2 [expr {[lindex $gates end] + $L + 0.1}]
     set lic    [kit::rule licon_size]
     set pc_enc [kit::rule licon_poly_encl_end]
-    set li_end [kit::rule li_licon_encl_end]
     set m1enc  [kit::rule m1_mcon_encl]
     set m1end  [kit::rule m1_mcon_encl_end]
     paint::rect poly $x1 $y $x2 [expr {$y + [gate_bar_height]}]
@@ -145,19 +150,26 @@ proc prim::gate_bar {gates L y} {
     set pcx2 [expr {$x2 - $pc_enc}]
     set pcy1 [expr {$y + $pc_enc}]
     set pcy2 [expr {$pcy1 + $lic}]
-    paint::rect li [expr {$pcx1 - $li_end}] $pcy1 [expr {$pcx2 + $li_end}] $pcy2
     set strap [paint::grow_to_area [list [expr {$pcx1 - $m1end}] [expr {$pcy1 - $m1enc}] \
                    [expr {$pcx2 + $m1end}] [expr {$pcy2 + $m1enc}]] [kit::rule m1_area]]
     paint::rect m1 {*}$strap
-    paint::rect pc $pcx1 $pcy1 $pcx2 $pcy2
-    paint::rect mcon $pcx1 $pcy1 $pcx2 $pcy2
+    poly_contact $pcx1 $pcy1 $pcx2 $pcy2
     return $strap
+}
+
+# Poly contact cut with its li and the mcon above it
+proc prim::poly_contact {x1 y1 x2 y2} {
+    set li_end [kit::rule li_licon_encl_end]
+    paint::rect li [expr {$x1 - $li_end}] $y1 [expr {$x2 + $li_end}] $y2
+    paint::rect pc $x1 $y1 $x2 $y2
+    paint::rect mcon $x1 $y1 $x2 $y2
 }
 
 # Buses busw high a gap above and below a strip W high, and the bottom of
 # the gate bar a gap below the lower bus; buses as {bottom top}
 proc prim::bus_stack {W busw} {
-    set gap 0.3
+    variable route_gap
+    set gap $route_gap
     set upper_bot [expr {$W + $gap}]
     set lower_top [expr {-$gap}]
     set lower_bot [expr {$lower_top - $busw}]
@@ -171,7 +183,7 @@ proc prim::bus_stack {W busw} {
 # Contacted p-tap a diffusion space left of x = 0, or right of xend when
 # given; returns its left edge and its metal 1 box
 proc prim::body_tap {W {xend ""}} {
-    set tap_w [expr {[kit::rule licon_size] + 2 * [kit::rule licon_diff_encl]}]
+    set tap_w [tap::width]
     if {$xend eq ""} {
         set x2 [expr {-[kit::rule diff_space]}]
         set x1 [expr {$x2 - $tap_w}]
@@ -286,8 +298,7 @@ proc prim::switch_extras {proc p} {
 proc prim::switch_params {proc p} {
     lassign [device_size $proc $p] W L nf
     lassign [switch_extras $proc $p] busw body
-    on_grid $proc width $W
-    on_grid $proc length $L
+    on_grid $proc width $W length $L
     return [list $W $L $nf $busw $body]
 }
 

@@ -21,9 +21,7 @@ proc prim::switch_pair {args} {
     if {$tw < [kit::rule via1_size]} {
         error "switch_pair: track $tw is below the via 1 size [kit::rule via1_size]"
     }
-    foreach value [list $W $L $tw] name {width length track} {
-        on_grid switch_pair $name $value
-    }
+    on_grid switch_pair width $W length $L track $tw
 
     # Rule values
     set lic    [kit::rule licon_size]
@@ -32,7 +30,7 @@ proc prim::switch_pair {args} {
     set endcap [kit::rule poly_endcap]
     set space  [kit::rule diff_space]
     set tsp    [kit::rule m2_space]
-    set gap    0.3
+    set gap    $prim::route_gap
 
     # Vertical stack: tracks as {bottom top}, inner ones next to the diffusion
     set track(SB) [list [expr {$W + $gap}] [expr {$W + $gap + $tw}]]

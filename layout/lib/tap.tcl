@@ -4,6 +4,11 @@
 
 namespace eval tap {}
 
+# Width of the narrowest contacted tap
+proc tap::width {} {
+    return [expr {[kit::rule licon_size] + 2 * [kit::rule licon_diff_encl]}]
+}
+
 # Contacted tap along a box, cut column inset by the tap enclosures
 proc tap::strip {kind x1 y1 x2 y2} {
     set cut [expr {$kind eq "ptap" ? "psc" : "nsc"}]

@@ -175,38 +175,48 @@ proc centroid_build {cell {dir ""}} {
     return [file join $test::scratch gds $cell]
 }
 
-# The planted swap applied to a copy of the test cell's generator; its
-# layout and placement file are kept in their own folder
-proc centroid_build_swap {} {
-    set source [file join $::centroid_work swap_source]
-    set cells  [file join $source layout cells]
-    file delete -force $source
-    file mkdir $cells
-    file copy [file join $::root layout cells mim_test.tcl] $cells
-    exec patch -p1 -s -d $source -i [file join $::root tests faults centroid_swap.patch]
-    set base [centroid_build mim_test $cells]
-    set folder [file join $::centroid_work swap_layout]
+# Layout and placement file of the clean test cell, or of a copy of its
+# generator under the planted swap, each built once a run into a folder of
+# its own, because every build writes the same file under the scratch folder
+set centroid_built {}
+proc centroid_layout {variant} {
+    set folder [file join $::centroid_work ${variant}_layout]
+    if {$variant in $::centroid_built} {
+        return [file join $folder mim_test]
+    }
+    set dir ""
+    if {$variant eq "swap"} {
+        set source [file join $::centroid_work swap_source]
+        set dir [file join $source layout cells]
+        file delete -force $source
+        file mkdir $dir
+        file copy [file join $::root layout cells mim_test.tcl] $dir
+        exec patch -p1 -s -d $source -i [file join $::root tests faults centroid_swap.patch]
+    }
+    set base [centroid_build mim_test $dir]
+    file delete -force $folder
     file mkdir $folder
     foreach ending {gds map} {
-        file copy -force $base.$ending $folder
+        file copy $base.$ending $folder
     }
+    lappend ::centroid_built $variant
     return [file join $folder mim_test]
 }
 
 case centroid_layout_clean {
-    set base [centroid_build mim_test]
+    set base [centroid_layout clean]
     set layout [centroid::read_layout $base.gds mim_test [file join $centroid_work clean]]
     expect_equal $layout [centroid_map centroid_clean]
     centroid_judge $layout [centroid::read_map $base.map]
 }
 case centroid_layout_swap {
-    set base [centroid_build_swap]
+    set base [centroid_layout swap]
     set layout [centroid::read_layout $base.gds mim_test [file join $centroid_work swap]]
     expect_equal $layout [centroid_map centroid_adjacent_swap]
     must_fail {centroid_judge $layout [centroid::read_map $base.map]} {not point-symmetric}
 }
 case centroid_layout_disagree {
-    set base [centroid_build mim_test]
+    set base [centroid_layout clean]
     set layout [centroid::read_layout $base.gds mim_test [file join $centroid_work disagree]]
     must_fail {centroid_judge $layout [centroid_map centroid_adjacent_swap]} \
         {the layout and the placement file disagree: row 1 column 1}
@@ -216,12 +226,25 @@ case centroid_layout_missing {
         {layout .*absent\.gds not found}
 }
 
+# An unknown kit stops the extraction
+case centroid_kit_unknown {
+    set base [centroid_layout clean]
+    set saved [array get ::env KIT]
+    set ::env(KIT) nokit
+    set code [catch {centroid::read_layout $base.gds mim_test [file join $centroid_work nokit]} message]
+    unset ::env(KIT)
+    array set ::env $saved
+    if {$code == 0 || ![regexp {kit: no rule table for kit 'nokit'} $message]} {
+        error "kit nokit was not refused: $message"
+    }
+}
+
 # The command's verdict, exit status and last line
 case centroid_command {
     set script [file join $root checks centroid.tcl]
     set work [file join $centroid_work command]
-    set swap [centroid_build_swap]
-    set base [centroid_build mim_test]
+    set swap [centroid_layout swap]
+    set base [centroid_layout clean]
     set output [exec tclsh $script -work $work $base.gds $base.map]
     if {![regexp {centroid: PASS mim_test, 6 x 6 units} [lindex [split $output \n] end]]} {
         error "no pass line for the clean array: $output"

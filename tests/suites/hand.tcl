@@ -144,24 +144,26 @@ case hand_limits_missing {
     must_fail {hand::read_limits [file join $test::scratch none.toml]} {not found}
     must_fail {hand::spec_max {corners {} specs {}} noise} {no spec row noise}
 }
-case hand_limits_garbled {
-    file mkdir $hand_dir
-    set path [file join $hand_dir garbled.toml]
+# Limits file written under the scratch folder from its lines
+proc limits_file {name lines} {
+    file mkdir $::hand_dir
+    set path [file join $::hand_dir $name.toml]
     set handle [open $path w]
-    puts $handle "\[\[corner\]\]\nname = \"tt_27\"\nprocess = tt\ntemp = 27"
+    puts $handle [join $lines \n]
     close $handle
+    return $path
+}
+set tt_corner {{[[corner]]} {name = "tt_27"} {process = "tt"} {temp = 27}}
+
+case hand_limits_garbled {
+    set path [limits_file garbled {{[[corner]]} {name = "tt_27"} {process = tt} {temp = 27}}]
     must_fail {hand::read_limits $path} {line 3 is not understood}
 }
 case hand_limits_list_value {
-    file mkdir $hand_dir
-    set path [file join $hand_dir list.toml]
-    set handle [open $path w]
-    puts $handle "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\ntemp = 27\n\[\[spec\]\]\nname = \"cap\"\ncorners = \[\"tt_27\", \"ss_125\"\]\nmax = 1"
-    close $handle
+    set path [limits_file list [concat $tt_corner \
+        {{[[spec]]} {name = "cap"} {corners = ["tt_27", "ss_125"]} {max = 1}}]]
     expect_equal [dict get [hand::read_limits $path] specs cap corners] {tt_27 ss_125}
-    set handle [open $path w]
-    puts $handle "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\ntemp = 27\n\[\[spec\]\]\nname = \"cap\"\ncorners = \[tt_27\]"
-    close $handle
+    set path [limits_file list_bare [concat $tt_corner {{[[spec]]} {name = "cap"} {corners = [tt_27]}}]]
     must_fail {hand::read_limits $path} {line 7 is not understood}
 }
 case hand_kit_parameter_missing {

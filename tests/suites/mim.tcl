@@ -87,15 +87,28 @@ case mim_figures_garbled {
     must_fail {mimhand::figures "cp = 1.2\ncn = nan" {cp cn}} {cn 'nan' is not a number}
 }
 
+# Unit size read from the schematic, and a schematic without it
+case mim_schematic_unit {
+    expect_equal [handsim::device mim_check mim_test XCP] {m 8 w 8.35 l 8.35}
+}
+case mim_schematic_bad {
+    must_fail {handsim::device_of mim_check "XCN A B cap W=8 L=8 m=8" mim_test XCP} \
+        {no instance XCP in the schematic of mim_test}
+    must_fail {handsim::device_of mim_check "XCP A B cap W=8.35 L=8x35 m=8" mim_test XCP} \
+        {XCP of mim_test has l='8x35', not a number}
+    must_fail {handsim::device_of mim_check "XCP A B cap m=8" mim_test XCP} {has no W and L}
+    must_fail {handsim::device mim_check mim_absent XCP} {schematic .*mim_absent\.spice not found}
+}
+
 # Kit values missing or garbled
 case mim_kit_param_missing {
     must_fail {mimhand::coefficients_of ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}"} \
-        {no 'sw_cap_mim_ca' parameter}
+        {no parameter sw_cap_mim_ca in the kit file}
 }
 case mim_kit_param_garbled {
     must_fail {mimhand::coefficients_of [join {
         ".param sw_cap_mim_ca = {2e-15x+corner_factor*0.0}"
-        ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}"} \n]} {'2e-15x' is not a number}
+        ".param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0}"} \n]} {parameter sw_cap_mim_ca in the kit file is '\{2e-15x\+corner_factor\*0\.0\}', not a number}
 }
 case mim_kit_file_missing {
     without_kit {mimhand::coefficients nom} {kit capacitor file .* not found}

@@ -44,7 +44,7 @@ foreach {cell pattern} {
     ring_type_unknown   {guard_ring: unknown type 'pwell'}
     ring_width_below    {guard_ring: width 0.245 is below the kit minimum 0.25}
     ring_width_text     {guard_ring: width 'wide' is not a number}
-    ring_width_off_grid {guard_ring: width and box must lie on the 0.005 um grid \(got 0.252\)}
+    ring_width_off_grid {guard_ring: width 0.252 is off the 0.005 um grid}
     ring_box_short      {guard_ring: box '0 0 2' is not four numbers}
     ring_box_text       {guard_ring: box 'two' is not a number}
     ring_box_empty      {guard_ring: box '2 0 0 2' is empty}
