@@ -40,7 +40,8 @@ namespace eval hand {
     variable bottom_width  1.5
     variable bottom_length 0.15
 
-    # Trim dummies, body at VSS
+    # Trim dummies, body at VSS, their width sized by the pedestal bench
+    variable trim_cell     sampler
     variable trim_length   0.15
     variable trim_step     0.02
     variable trim_coarse   2.0
@@ -48,6 +49,18 @@ namespace eval hand {
     variable trim_units    15
     variable trim_tt_min   0.6e-3
     variable trim_range    7.5e-3
+
+    # Phase time lost to the clock generator: the main switch's gate rises
+    # about 0.9 ns after CLK, and the reset closes about 2.3 ns (tt_27) to
+    # 2.8 ns (ss_125) after CLK falls in the schematic
+    variable track_allowance 1e-9
+    variable hold_allowance  3e-9
+
+    # Crossings of the VCM switches, VCM held at 0.9 V
+    variable crossings {
+        ss_m40      {process ss temp -40 vdd 1.8}
+        ff_125_1v62 {process ff temp 125 vdd 1.62}
+    }
 
     # Bootstrap capacitor
     variable boot_fixed    10e-15

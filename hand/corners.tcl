@@ -14,8 +14,9 @@ proc hand::corner_figures {arguments sizing} {
         set c [expr {$units_per_side * [mim_unit $side [dict get $mims [cap_corner $corner]]]}]
         set extra [dict get [held_extra $side $plate $op $bottom_fingers $trim_width] total]
         set ron [main_ron $op $fingers]
-        set charge [expr {$bottom_fingers * [channel_charge [dict get $op iso_weff] \
-            [dict get $op iso_leff] $cox $vdd [expr {$vcm + [dict get $op iso_vth]}]]}]
+        set charge [expr {$bottom_fingers * [op_charge $op iso]}]
+        set path [track_path $bits $fs $c $extra $op $fingers $bottom_fingers \
+            $reset_fingers $vgs_boot]
         dict set rows $name [dict create \
             kelvin   $kelvin \
             c        $c \
@@ -26,12 +27,16 @@ proc hand::corner_figures {arguments sizing} {
             ron_boot [ron_at $ron [dict get $op main_vth] $vgs_boot] \
             bottom   [expr {1.0 / ($bottom_fingers * [dict get $op iso_gds])}] \
             vss      [expr {1.0 / ($bottom_fingers * [dict get $op vss_gds])}] \
+            reset    [dict get $path reset] \
+            total    [dict get $path total] \
+            bound    [dict get $path bound] \
+            residue  [dict get $path residue] \
             main_vth [dict get $op main_vth] \
             iso_vth  [dict get $op iso_vth] \
             vss_vth  [dict get $op vss_vth] \
             charge   $charge \
             pedestal [pedestal $charge [expr {$bottom_fingers * [dict get $op iso_cgso]}] \
-                $vcm [dict get $op iso_vth] [expr {$c + $extra}]] \
+                $vdd [expr {$c + $extra}]] \
             unit     [dict get $units $name]]
     }
     return $rows
@@ -47,18 +52,15 @@ proc hand::pedestal_spread {sizing op c extra} {
     set coefficients [mismatch]
     set finger [expr {[dict get $coefficients vth] * \
         [mismatch_geometry $bottom_width $bottom_length] / sqrt($bottom_width * $bottom_length)}]
-    set slope [expr {($bottom_fingers * [dict get $op iso_cgso] - 0.5 * $bottom_fingers * \
-        [dict get $op iso_weff] * [dict get $op iso_leff] * $cox) / ($c + $extra)}]
-    set charge [expr {$bottom_fingers * [channel_charge [dict get $op iso_weff] \
-        [dict get $op iso_leff] $cox $vdd [expr {$vcm + [dict get $op iso_vth]}]]}]
-    set level [pedestal $charge [expr {$bottom_fingers * [dict get $op iso_cgso]}] \
-        $vcm [dict get $op iso_vth] [expr {$c + $extra}]]
-    set cap_sigma [expr {[dict get $coefficients cmim] / ($side + [dict get $mims typical dw]) / \
-        sqrt($units_per_side)}]
+    set cgate [expr {$bottom_fingers * (abs([dict get $op iso_cgs]) + abs([dict get $op iso_cgd]))}]
+    set slope [pedestal_slope $cgate [expr {$c + $extra}]]
+    set level [pedestal [expr {$bottom_fingers * [op_charge $op iso]}] \
+        [expr {$bottom_fingers * [dict get $op iso_cgso]}] $vdd [expr {$c + $extra}]]
+    set cap_sigma [expr {[dict get $coefficients cmim] / ($side + [dict get $mims typical dw])}]
     set from_cap [expr {sqrt(2.0) * $level * $c / ($c + $extra) * $cap_sigma}]
     set independent [expr {sqrt(2.0) * abs($slope) * $finger / sqrt($bottom_fingers)}]
     set together    [expr {sqrt(2.0) * abs($slope) * $finger}]
     return [dict create finger $finger slope $slope cap_sigma $cap_sigma \
-        independent [expr {hypot($independent, $from_cap)}] \
+        independent [expr {hypot($independent, $from_cap / sqrt($units_per_side))}] \
         together [expr {hypot($together, $from_cap)}]]
 }

@@ -16,15 +16,18 @@ proc hand::trim_widths {} {
     return $widths
 }
 
-# One deck a process, one op a temperature. Each device is one finger.
-proc hand::op_deck {process temps vdd} {
+# One deck a process, one op a temperature. Each device is one finger. VCM
+# is half the supply unless given, as at the low-supply crossing.
+proc hand::op_deck {process temps vdd {vcm ""}} {
     variable main_width
     variable main_length
     variable bottom_width
     variable bottom_length
     variable trim_length
     set library [handsim::models hand]
-    set vcm [expr {$vdd / 2.0}]
+    if {$vcm eq ""} {
+        set vcm [expr {$vdd / 2.0}]
+    }
     set nfet sky130_fd_pr__nfet_01v8
     set lines [list "hand_op : operating points of the sampler devices, $process" \
         ".lib $library $process" \
@@ -50,10 +53,12 @@ proc hand::op_deck {process temps vdd} {
         main_leff xmain leff  fit_vth  xfit  vth   fit_id    xfit  id
         iso_vth   xbi   vth   iso_gds  xbi   gds   iso_cgso  xbi   cgso
         iso_capbd xbi   capbd iso_weff xbi   weff  iso_leff  xbi   leff
+        iso_qd    xbi   qd    iso_qs   xbi   qs    iso_cgs   xbi   cgs
+        iso_cgd   xbi   cgd
         half_vth  xbh   vth   vss_vth  xbv   vth   vss_gds   xbv   gds
     }
     for {set i 0} {$i < [llength $widths]} {incr i} {
-        foreach quantity {vth cgso capbd capbs weff leff} {
+        foreach quantity {vth cgso capbd capbs weff leff qd qs} {
             lappend probes trim${i}_$quantity xd$i $quantity
         }
     }
@@ -85,9 +90,9 @@ proc hand::op_parse {text} {
     return $result
 }
 
-# Runs one ngspice process a process corner, side by side, and returns a
+# Runs one ngspice process a process corner, two at a time, and returns a
 # dict "process temp" -> figures
-proc hand::operating_points {pairs vdd dir} {
+proc hand::operating_points {pairs vdd dir {vcm ""}} {
     if {[auto_execok ngspice] eq ""} {
         error "hand: ngspice is not installed"
     }
@@ -100,15 +105,26 @@ proc hand::operating_points {pairs vdd dir} {
             dict lappend temps $process $temp
         }
     }
+    set result [dict create]
+    set processes [dict keys $temps]
+    for {set first 0} {$first < [llength $processes]} {incr first 2} {
+        set batch [lrange $processes $first [expr {$first + 1}]]
+        set result [dict merge $result [op_batch $batch $temps $vdd $vcm $dir]]
+    }
+    return $result
+}
+
+# One ngspice process for each process corner of the batch, side by side
+proc hand::op_batch {batch temps vdd vcm dir} {
     # ngspice writes its model warnings to the working folder
     set here [pwd]
     cd $dir
     set channels [dict create]
     set code [catch {
-        dict for {process list} $temps {
+        foreach process $batch {
             set path [file join $dir op_$process.sp]
             set handle [open $path w]
-            puts $handle [op_deck $process $list $vdd]
+            puts $handle [op_deck $process [dict get $temps $process] $vdd $vcm]
             close $handle
             dict set channels $process [open "|ngspice -b [list $path] 2> [list $path.log]"]
         }

@@ -44,10 +44,18 @@ proc hand::channel_charge {weff leff cox vgs vth} {
     return [expr {$weff * $leff * $cox * max(0.0, $vgs - $vth)}]
 }
 
-# Bottom-plate switch opening: half the channel, and the overlap while the
-# gate falls from VCM + VTH to VSS
-proc hand::pedestal {charge cov vcm vth c} {
-    return [expr {(0.5 * $charge + $cov * ($vcm + $vth)) / $c}]
+# Bottom-plate switch opening. The gate falls in about 0.1 ns, faster than
+# the held node can follow through the switch (its Ron C is about 0.25 ns),
+# so half the channel charge at the on-bias and the overlap over the whole
+# gate swing land on the held node.
+proc hand::pedestal {charge cov vdd c} {
+    return [expr {(0.5 * $charge + $cov * $vdd) / $c}]
+}
+
+# Pedestal change per volt of VTH: the channel charge moves with the
+# intrinsic gate capacitance, and the overlap term does not depend on VTH
+proc hand::pedestal_slope {cgate c} {
+    return [expr {-0.5 * $cgate / $c}]
 }
 
 # Dummy with source and drain on the held node, gate rising by VDD
@@ -73,6 +81,17 @@ proc hand::main_ron {op fingers} {
         [expr {[dict get $op fit_id] * $fingers}]]}]
 }
 
+# Channel charge at the on-bias from an operating point: the drain and
+# source charges of the kit's capacitance model, whose threshold lies well
+# below the current threshold VTH, so WLCox(VGS - VTH) reads about half
+proc hand::op_charge {op prefix} {
+    set charge [expr {-([dict get $op ${prefix}_qd] + [dict get $op ${prefix}_qs])}]
+    if {$charge < 0} {
+        error [format "hand: channel charge of %s is negative (%.3g C)" $prefix $charge]
+    }
+    return $charge
+}
+
 # Trim dummy figures of one width from one corner's figures
 proc hand::trim_device {op width} {
     set index [lsearch -exact [trim_widths] [format %.3f $width]]
@@ -80,9 +99,10 @@ proc hand::trim_device {op width} {
         error "hand: trim width $width is not on the simulated grid"
     }
     set result [dict create]
-    foreach quantity {vth cgso capbd capbs weff leff} {
+    foreach quantity {vth cgso capbd capbs weff leff qd qs} {
         dict set result $quantity [dict get $op trim${index}_$quantity]
     }
+    dict set result charge [op_charge $op trim${index}]
     return $result
 }
 

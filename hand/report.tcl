@@ -36,9 +36,11 @@ proc hand::report {arguments sizing command} {
     variable boot_fraction
     variable boot_cell
     variable settle_margin
+    variable hold_allowance
     variable load
     variable routing
     variable ron_allowance
+    variable crossings
     dict with arguments {}
     dict with sizing {}
     set figures [corner_figures $arguments $sizing]
@@ -58,6 +60,20 @@ proc hand::report {arguments sizing command} {
     set worst_bot  [{*}$pick $figures bottom max]
     set worst_vss  [{*}$pick $figures vss max]
     set worst_ped  [{*}$pick $figures pedestal max]
+    set worst_reset [{*}$pick $figures reset max]
+    set worst_total [{*}$pick $figures total max]
+    set crossing_rows [dict get $sizing crossings]
+    set margins [dict create]
+    set residue_max 0.0
+    dict for {name path} [dict merge $figures $crossing_rows] {
+        dict set margins $name [expr {[dict get $path bound] / [dict get $path total]}]
+        set residue_max [expr {max($residue_max, [dict get $path residue])}]
+    }
+    set margin [extreme $margins min]
+    if {[lindex $margin 1] <= 1.0} {
+        error [format "hand: the track path at %s is %.0f ohm, past its bound, so its VCM switch needs a boosted gate" \
+            [lindex $margin 0] [dict get [dict merge $figures $crossing_rows] [lindex $margin 0] total]]
+    }
     set unit_min   [{*}$pick $figures unit min]
     set unit_max   [{*}$pick $figures unit max]
     set kt_sizing  [kt $temp]
@@ -191,17 +207,31 @@ proc hand::report {arguments sizing command} {
         [format "W = %.2f um x %d fingers, L = %.2f um" $bottom_width $bottom_fingers $bottom_length]]
     lappend lines [row "Bottom-plate switch Ron" "operating point at VDS = 0" \
         "[{*}$fmt_corner $worst_bot 1 0 ohm], [{*}$fmt_corner $worst_vss 1 0 ohm] with the body at VSS"]
-    lappend lines [row "Pedestal per side, tt_27" "(Q/2 + Cov (VCM + VTH))/(C + Cextra)" \
+    lappend lines [row "Reset switch" "body at VCM, top plate to half an LSB in the hold phase less [format %.0f [expr {$hold_allowance * 1e9}]] ns, Ron within 1/[format %.0f $settle_margin] of the bound" \
+        [format "W = %.2f um x %d fingers, L = %.2f um, %s" $bottom_width $reset_fingers $bottom_length \
+            [{*}$fmt_corner $worst_reset 1 0 ohm]]]
+    lappend lines [row "Track path, series R" "main switch bootstrapped plus bottom-plate switch, against R << 0.72/(fs C B)" \
+        [format "%s, bound %.0f ohm there" [{*}$fmt_corner $worst_total 1 0 ohm] \
+            [dict get $figures [lindex $worst_total 0] bound]]]
+    dict for {name cross} $crossing_rows {
+        lappend lines [row "VCM switches at $name, VDD = [dict get $cross vdd] V, VCM = [format %.2f $vcm] V" \
+            "operating point at VDS = 0, main switch at its bootstrapped VGS" \
+            [format "bottom-plate %.0f ohm, reset %.0f ohm (bound %.0f ohm), main %.0f ohm, track path %.0f ohm against the bound %.0f ohm (%.2f times below it), residue %.2g LSB at the end of track" \
+                [dict get $cross bottom] [dict get $cross reset] [dict get $cross reset_bound] [dict get $cross main] \
+                [dict get $cross total] [dict get $cross bound] \
+                [expr {[dict get $cross bound] / [dict get $cross total]}] [dict get $cross residue]]]
+    }
+    lappend lines [row "Pedestal per side, tt_27" "(Q/2 + Cov VDD)/(C + Cextra), Q from the operating point" \
         [format "%.2f mV (channel half %.2f mV, overlap %.2f mV)" [expr {$ped_tt * 1e3}] \
             [expr {$half_tt * 1e3}] [expr {($ped_tt - $half_tt) * 1e3}]]]
     lappend lines [row "Largest pedestal per side" "over the corners" [{*}$fmt_corner $worst_ped 1e3 2 mV]]
-    lappend lines [row "Trim dummy" "body at VSS, unit within [format %.3g [expr {$trim_low * 1e3}]] to [format %.3g [expr {$trim_high * 1e3}]] mV, at least [format %.3g [expr {$trim_tt * 1e3}]] mV at tt_27" \
+    lappend lines [row "Trim dummy" "body at VSS, width of the schematic (sized by the pedestal bench), unit within [format %.3g [expr {$trim_low * 1e3}]] to [format %.3g [expr {$trim_high * 1e3}]] mV, at least [format %.3g [expr {$trim_tt * 1e3}]] mV at tt_27" \
         [format "W = %.2f um, L = %.2f um a unit, units 1, 2, 4 and 8" $trim_width $trim_length]]
-    lappend lines [row "Trim unit" "(2 Cov VDD + WLCox(VDD - VCM - VTH))/(C + Cextra)" \
+    lappend lines [row "Trim unit" "(Q + 2 Cov VDD)/(C + Cextra), Q from the operating point" \
         "[{*}$fmt_corner $unit_min 1e3 3 mV] to [{*}$fmt_corner $unit_max 1e3 3 mV], [format %.3f [expr {[dict get $tt_row unit] * 1e3}]] mV at tt_27"]
     lappend lines [row "Trim range" "$trim_units units each way" \
         [format "at least %.1f mV" [expr {$trim_units * [lindex $unit_min 1] * 1e3}]]]
-    lappend lines [row "Untrimmed differential pedestal" "mismatch of the bottom-plate switches and the arrays, tt_27" \
+    lappend lines [row "Untrimmed differential pedestal" "mismatch of the bottom-plate switches and the arrays, tt_27, slope Cgg/(2(C + Cextra)) per volt of VTH" \
         [format "%.3f mV rms with independent fingers (mult), %.3f mV rms with the fingers as one instance (m)" \
             [expr {[dict get $spread independent] * 1e3}] [expr {[dict get $spread together] * 1e3}]]]
     lappend lines [row "Jitter bound" "dt << 1/(2^B pi fs)" [format "%.2f ps" [expr {[jitter $bits $fs] * 1e12}]]]
@@ -211,13 +241,15 @@ proc hand::report {arguments sizing command} {
     lappend lines "The table below gives the figures at each characterisation corner.\
         The hold capacitor follows the corner's capacitor values, and the switches and dummies follow its process and temperature." ""
     lappend lines [row Corner "T (K)" "C (pF)" "Cextra (fF)" "vn out (uV)" "vn in (uV)" "Ron main (ohm)" \
-        "Ron bootstrapped (ohm)" "Ron bottom (ohm)" "Pedestal (mV)" "Trim unit (mV)"]
-    lappend lines [row --- --- --- --- --- --- --- --- --- --- ---]
+        "Ron bootstrapped (ohm)" "Ron bottom (ohm)" "Ron reset (ohm)" "Track path R (ohm)" \
+        "Pedestal (mV)" "Trim unit (mV)"]
+    lappend lines [row --- --- --- --- --- --- --- --- --- --- --- --- ---]
     dict for {name figure} $figures {
         dict with figure {}
         lappend lines [row $name [format %.2f $kelvin] [format %.3f [expr {$c * 1e12}]] \
             [format %.1f [expr {$extra * 1e15}]] [format %.1f [expr {$out * 1e6}]] [format %.1f [expr {$in * 1e6}]] \
-            [format %.1f $ron] [format %.1f $ron_boot] [format %.0f $bottom] [format %.2f [expr {$pedestal * 1e3}]] \
+            [format %.1f $ron] [format %.1f $ron_boot] [format %.0f $bottom] [format %.0f $reset] \
+            [format %.0f $total] [format %.2f [expr {$pedestal * 1e3}]] \
             [format %.3f [expr {$unit * 1e3}]]]
     }
     lappend lines ""
@@ -228,6 +260,14 @@ proc hand::report {arguments sizing command} {
         ([format %.0f [lindex $worst_vss 1]] ohm at [lindex $worst_vss 0] for the same size).\
         The trim dummies keep their body at VSS, where their channel is weak and the overlap charge,\
         which varies little over the corners, sets the unit." ""
+    lappend lines "The channel charge of the bottom-plate switch and of the trim dummies is the sum of the drain and source\
+        charges of the kit's capacitance model at the on-bias. That model inverts the channel well below the current\
+        threshold VTH, so WLCox(VGS - VTH) would give about half the charge of a bottom-plate finger and a fifth of a dummy's.\
+        The gate of the bottom-plate switch falls in about 0.1 ns, faster than the held node can follow through the switch,\
+        so the overlap couples the whole gate swing onto the held node." ""
+    lappend lines [format "The switches to VCM keep a gate at VDD. The track path stays %.2f times below the bound at the worst\
+        of the corners and crossings (%s), and the residue of a quarter full-scale step at the end of track is at most\
+        %.2g LSB, so no VCM switch needs a boosted gate." [lindex $margin 1] [lindex $margin 0] $residue_max] ""
     lappend lines "The kit's model draws one VTH offset for each instance of nfet_01v8, so a switch written with m = N fingers\
         has the mismatch of a single finger. Written with mult = N, each finger is drawn on its own, which is the physical case." ""
     lappend lines "The fixed part of the bootstrap gate node (Cfix) is an allowance until the bootstrapped switch is extracted.\

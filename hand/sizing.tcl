@@ -37,25 +37,47 @@ proc hand::choose_side {temp target mim extra_of} {
     error "hand: no unit side up to [expr {20000 * $side_step}] um meets [expr {$target * 1e6}] uV"
 }
 
-# Trim width with the widest margin to the unit window at every corner
-proc hand::choose_trim {units_by_width low high tt_min tt_corner} {
-    set best ""
-    dict for {width units} $units_by_width {
-        set smallest [lindex [extreme $units min] 1]
-        set largest  [lindex [extreme $units max] 1]
-        if {[dict get $units $tt_corner] < $tt_min} {
-            continue
-        }
-        set margin [expr {min($smallest / $low, $high / $largest)}]
-        if {$margin >= 1.0 && ($best eq "" || $margin > [lindex $best 1])} {
-            set best [list $width $margin]
+# Trim unit of the dummy width at every corner: inside the window, and at
+# least tt_min at the typical corner. Returns the corners of the smallest
+# and largest unit.
+proc hand::check_trim {units low high tt_min tt_corner} {
+    if {![dict exists $units $tt_corner]} {
+        error "hand: no trim unit at $tt_corner"
+    }
+    dict for {corner unit} $units {
+        if {$unit < $low || $unit > $high} {
+            error [format "hand: trim unit %.3f mV at %s lies outside %.3g to %.3g mV" \
+                [expr {$unit * 1e3}] $corner [expr {$low * 1e3}] [expr {$high * 1e3}]]
         }
     }
-    if {$best eq ""} {
-        error "hand: no trim width keeps the unit inside [expr {$low * 1e3}] to\
-            [expr {$high * 1e3}] mV at every corner"
+    if {[dict get $units $tt_corner] < $tt_min} {
+        error [format "hand: trim unit %.3f mV at %s is below %.3g mV" \
+            [expr {[dict get $units $tt_corner] * 1e3}] $tt_corner [expr {$tt_min * 1e3}]]
     }
-    return [lindex $best 0]
+    return [list [extreme $units min] [extreme $units max]]
+}
+
+# Dummy width of the schematic, which the pedestal bench sized. The eight
+# dummies must share it, with 1, 2, 4 and 8 units.
+proc hand::schematic_trim {} {
+    variable trim_cell
+    set width ""
+    foreach side {P N} {
+        foreach bit {0 1 2 3} {
+            set device [handsim::device hand $trim_cell XD$side$bit]
+            if {$width eq ""} {
+                set width [dict get $device w]
+            }
+            if {[dict get $device w] != $width || [dict get $device m] != (1 << $bit)} {
+                error "hand: dummy XD$side$bit of $trim_cell is W = [dict get $device w] um\
+                    with m = [dict get $device m], not W = $width um with m = [expr {1 << $bit}]"
+            }
+        }
+    }
+    if {[format %.3f $width] ni [trim_widths]} {
+        error "hand: dummy width $width um of $trim_cell is not on the simulated grid"
+    }
+    return [format %.3f $width]
 }
 
 proc hand::cap_corner {corner} {
@@ -83,6 +105,7 @@ proc hand::size {arguments dir} {
     variable boot_fixed
     variable boot_step
     variable boot_fraction
+    variable crossings
 
     dict with arguments {}
     set vcm [expr {$vdd / 2.0}]
@@ -125,7 +148,7 @@ proc hand::size {arguments dir} {
     # The held node's extra capacitance depends on the switch and dummy
     # sizes, and they depend on the capacitor, so the sizing is repeated
     set bottom_fingers 1
-    set trim_width [lindex [trim_widths] 0]
+    set trim_width [schematic_trim]
     set vgs_boot [expr {$boot_fraction * $vdd}]
     for {set pass 0} {$pass < 3} {incr pass} {
 
@@ -176,23 +199,47 @@ proc hand::size {arguments dir} {
             set bottom_fingers [expr {max($bottom_fingers,
                 int(ceil(1.0 / ([dict get $op iso_gds] * $budget))))}]
         }
-
-        # Trim unit over the corners for every simulated width
-        set units_by_width [dict create]
-        foreach width [trim_widths] {
-            foreach corner $corners {
-                set op [dict get $ops [list [dict get $corner process] [dict get $corner temp]]]
-                set c [dict get $caps [dict get $corner name]]
-                set extra [dict get [held_extra $side $plate $op $bottom_fingers $width] total]
-                set dummy [trim_device $op $width]
-                set charge [channel_charge [dict get $dummy weff] [dict get $dummy leff] \
-                    $cox $vdd [expr {$vcm + [dict get $dummy vth]}]]
-                dict set units_by_width $width [dict get $corner name] \
-                    [trim_unit $charge [dict get $dummy cgso] $vdd [expr {$c + $extra}]]
-            }
-        }
-        set trim_width [choose_trim $units_by_width $trim_low $trim_high $trim_tt tt_27]
     }
+
+    # Trim unit of the dummy width over the corners
+    set units [dict create]
+    foreach corner $corners {
+        set op [dict get $ops [list [dict get $corner process] [dict get $corner temp]]]
+        set c [dict get $caps [dict get $corner name]]
+        set extra [dict get [held_extra $side $plate $op $bottom_fingers $trim_width] total]
+        set dummy [trim_device $op $trim_width]
+        dict set units [dict get $corner name] \
+            [trim_unit [dict get $dummy charge] [dict get $dummy cgso] $vdd [expr {$c + $extra}]]
+    }
+    check_trim $units $trim_low $trim_high $trim_tt tt_27
+
+    # Reset switch: the top plate settles to VCM within the hold phase
+    set reset_fingers 1
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set op [dict get $ops [list [dict get $corner process] [dict get $corner temp]]]
+        set extra [dict get [held_extra $side $plate $op $bottom_fingers $trim_width] total]
+        while {1.0 / ($reset_fingers * [dict get $op iso_gds]) > [reset_bound $bits $fs \
+                [top_node [dict get $caps $name] $extra $op $fingers $reset_fingers]] / $settle_margin} {
+            incr reset_fingers
+        }
+    }
+
+    # Track path and VCM switches at the crossings, VCM held at its nominal
+    set crossing_figures [dict create]
+    dict for {name crossing} $crossings {
+        set pair [list [dict get $crossing process] [dict get $crossing temp]]
+        set supply [dict get $crossing vdd]
+        set op [dict get [operating_points [list $pair] $supply \
+            [file join $dir crossing_$name] $vcm] $pair]
+        set c [expr {$units_per_side * [mim_unit $side [dict get $mims typical]]}]
+        set vgs [bootstrap_vgs $cboot $cpar $boot_fixed $supply $vin_high]
+        set extra [dict get [held_extra $side $plate $op $bottom_fingers $trim_width] total]
+        dict set crossing_figures $name [track_path $bits $fs $c $extra $op $fingers \
+            $bottom_fingers $reset_fingers $vgs]
+        dict set crossing_figures $name vdd $supply
+    }
+
     return [dict create vdd $vdd vcm $vcm vin_low $vin_low vin_high $vin_high \
         plate $plate side $side c_nominal $c_nominal fingers $fingers \
         needed_fingers $needed_fingers cboot $cboot cpar $cpar vgs_boot $vgs_boot \
@@ -200,5 +247,38 @@ proc hand::size {arguments dir} {
         mims $mims corners $corners target $target noise_row $noise_row \
         ron_main_limit $ron_main_limit ron_sampler_limit $ron_sampler_limit \
         trim_low $trim_low trim_high $trim_high trim_tt $trim_tt \
-        units [dict get $units_by_width $trim_width] bounds $bounds]
+        units $units bounds $bounds reset_fingers $reset_fingers \
+        crossings $crossing_figures]
+}
+
+# Capacitance of the top plate in hold: the hold capacitor in series with
+# the held node, the drains of the main and reset switches, and routing
+proc hand::top_node {c extra op fingers reset_fingers} {
+    variable routing
+    return [expr {$c * $extra / ($c + $extra) + $routing + \
+        ($fingers + $reset_fingers) * [dict get $op iso_capbd]}]
+}
+
+# Largest reset Ron that settles the top plate to half an LSB in the hold
+# phase left after the hold delay
+proc hand::reset_bound {bits fs ctop} {
+    variable hold_allowance
+    return [expr {(0.5 / $fs - $hold_allowance) / ($bits * log(2.0) * $ctop)}]
+}
+
+# Resistances of the track path and the VCM switches at one bias, the
+# bound of the notes, and the residue of a quarter full-scale step left at
+# the end of the track phase, in LSB
+proc hand::track_path {bits fs c extra op fingers bottom_fingers reset_fingers vgs} {
+    variable track_allowance
+    set main   [ron_at [main_ron $op $fingers] [dict get $op main_vth] $vgs]
+    set bottom [expr {1.0 / ($bottom_fingers * [dict get $op iso_gds])}]
+    set reset  [expr {1.0 / ($reset_fingers * [dict get $op iso_gds])}]
+    set total  [expr {$main + $bottom}]
+    set bound  [ron_bound $bits $fs $c]
+    set tau    [expr {$total * $c}]
+    set residue [expr {pow(2, $bits - 2) * exp(-(0.5 / $fs - $track_allowance) / $tau)}]
+    set ctop   [top_node $c $extra $op $fingers $reset_fingers]
+    return [dict create main $main bottom $bottom reset $reset total $total bound $bound \
+        residue $residue reset_bound [reset_bound $bits $fs $ctop] vth [dict get $op iso_vth]]
 }

@@ -75,17 +75,29 @@ case hand_extreme_bad {
     must_fail {hand::extreme {a 1} worst} {max or min}
 }
 
-# Trim width: the widest margin wins whatever the order
+# Trim unit window: least and greatest whatever the order, just past each
+# bound, and the typical corner's minimum
 case hand_trim_orders {
-    set narrow {tt_27 0.62 ss_125 0.51 ff_m40 0.95}
-    set wide   {tt_27 0.70 ss_125 0.60 ff_m40 0.85}
-    expect_equal [hand::choose_trim [dict create 0.8 $narrow 0.9 $wide] 0.5e0 1.0 0.6 tt_27] 0.9
-    expect_equal [hand::choose_trim [dict create 0.9 $wide 0.8 $narrow] 0.5e0 1.0 0.6 tt_27] 0.9
+    set forward {tt_27 0.75e-3 ss_125 0.87e-3 ff_m40 0.69e-3}
+    set backward {ff_m40 0.69e-3 ss_125 0.87e-3 tt_27 0.75e-3}
+    foreach units [list $forward $backward] {
+        lassign [hand::check_trim $units 0.5e-3 1.0e-3 0.6e-3 tt_27] least greatest
+        expect_equal $least {ff_m40 0.69e-3}
+        expect_equal $greatest {ss_125 0.87e-3}
+    }
 }
 case hand_trim_outside {
-    must_fail {hand::choose_trim {0.8 {tt_27 0.7 ss_125 0.49}} 0.5 1.0 0.6 tt_27} {no trim width}
-    must_fail {hand::choose_trim {0.8 {tt_27 0.7 ff_m40 1.01}} 0.5 1.0 0.6 tt_27} {no trim width}
-    must_fail {hand::choose_trim {0.8 {tt_27 0.59 ff_m40 0.7}} 0.5 1.0 0.6 tt_27} {no trim width}
+    hand::check_trim {tt_27 0.6001e-3 ss_125 0.5001e-3 ff_m40 0.9999e-3} 0.5e-3 1.0e-3 0.6e-3 tt_27
+    must_fail {hand::check_trim {tt_27 0.7e-3 ss_125 0.4999e-3} 0.5e-3 1.0e-3 0.6e-3 tt_27} \
+        {0.500 mV at ss_125 lies outside}
+    must_fail {hand::check_trim {tt_27 0.7e-3 ff_m40 1.0001e-3} 0.5e-3 1.0e-3 0.6e-3 tt_27} \
+        {1.000 mV at ff_m40 lies outside}
+    must_fail {hand::check_trim {tt_27 0.5999e-3 ff_m40 0.7e-3} 0.5e-3 1.0e-3 0.6e-3 tt_27} \
+        {at tt_27 is below 0.6 mV}
+    must_fail {hand::check_trim {ss_125 0.7e-3} 0.5e-3 1.0e-3 0.6e-3 tt_27} {no trim unit at tt_27}
+}
+case hand_trim_schematic {
+    expect_equal [hand::schematic_trim] 0.880
 }
 
 # ----------------------------------------------------------------------------
@@ -93,7 +105,7 @@ case hand_trim_outside {
 # ----------------------------------------------------------------------------
 
 case hand_sourced_quietly {
-    foreach name {pedestal channel_charge trim_unit bootstrap_vgs noise_in main} {
+    foreach name {pedestal pedestal_slope op_charge channel_charge trim_unit bootstrap_vgs noise_in main} {
         if {[info procs hand::$name] eq ""} {
             error "hand::$name is not defined"
         }
@@ -103,7 +115,10 @@ case hand_pedestal_terms {
     set charge [hand::channel_charge 1e-6 1e-6 8e-3 1.8 1.7]
     expect_equal [format %.4g $charge] 8e-16
     expect_equal [format %.4g [hand::channel_charge 1e-6 1e-6 8e-3 1.0 1.7]] 0
-    expect_equal [format %.4g [hand::pedestal $charge 1e-15 0.9 0.6 1e-12]] 0.0019
+    expect_equal [format %.4g [hand::pedestal $charge 1e-15 1.8 1e-12]] 0.0022
+    expect_equal [format %.4g [hand::pedestal_slope 1e-15 1e-12]] -0.0005
+    expect_equal [format %.4g [hand::op_charge {x_qd -1e-16 x_qs -2e-16} x]] 3e-16
+    must_fail {hand::op_charge {x_qd 1e-16 x_qs 2e-16} x} {channel charge of x is negative}
 }
 case hand_bootstrap_relation {
     expect_equal [format %.4f [hand::bootstrap_vgs 300e-15 25e-15 10e-15 1.8 1.15]] 1.6262

@@ -55,9 +55,9 @@ The sampler is sized for B = 10, VFS = 1.0 V differential, fs = 50 MS/s, VDD = 1
 | MiM unit | square, side chosen for the noise target at cap low | 8.35 um, 145.8 fF typical, 125.0 fF cap low, 167.2 fF cap high |
 | Units | even, point-symmetric 4 x 4 core with a dummy ring | 8 a side |
 | Hold capacitor per side | units times unit | 1.166 pF typical, 1.000 pF cap low (1.006 pF in the continuous model), 1.338 pF cap high |
-| Held node extra capacitance at ss_125 | load, plate, switch, dummies, routing | 98.0 fF (50, 17.9, 8.4, 11.7, 10 fF) |
-| Noise at ss_125 cap low | sqrt(2kT/(C + Cextra)), and over the hold gain | 100.1 uV at the output, 109.9 uV at the input |
-| Worst noise | over the corners | 100.1 uV at ss_125_caplow at the output, 109.9 uV at ss_125_caplow at the input |
+| Held node extra capacitance at ss_125 | load, plate, switch, dummies, routing | 96.8 fF (50, 17.9, 8.4, 10.5, 10 fF) |
+| Noise at ss_125 cap low | sqrt(2kT/(C + Cextra)), and over the hold gain | 100.1 uV at the output, 109.8 uV at the input |
+| Worst noise | over the corners | 100.1 uV at ss_125_caplow at the output, 109.8 uV at ss_125_caplow at the input |
 | On-resistance bound | R << 0.72/(fs C B) | 1235 ohm at 1.166 pF, total series R held to 1/3 of it |
 | Main switch | body tied to source, in deep n-well | W = 1.50 um x 10 fingers, L = 0.15 um |
 | Main switch Ron at VGS = VDD | hand Ron times 1.25 within 100 ohm, and half the settling budget | 69.4 ohm at ss_125, 46.3 ohm at tt_27, 9 fingers needed against the candidate's 10 |
@@ -70,41 +70,49 @@ The sampler is sized for B = 10, VFS = 1.0 V differential, fs = 50 MS/s, VDD = 1
 | Protection device peak VDS, tt_27 | Vin + VGS - (VDD - VTH), discharge node lifted to VDD - VTH in track | 1.723 V at Vin = 1.15 V |
 | Bottom-plate switch | body tied to source, settling within the bound | W = 1.50 um x 12 fingers, L = 0.15 um |
 | Bottom-plate switch Ron | operating point at VDS = 0 | 354 ohm at fs_m40, 2684 ohm at fs_m40 with the body at VSS |
-| Pedestal per side, tt_27 | (Q/2 + Cov (VCM + VTH))/(C + Cextra) | 6.88 mV (channel half 1.09 mV, overlap 5.79 mV) |
-| Largest pedestal per side | over the corners | 8.01 mV at ss_125_caplow |
-| Trim dummy | body at VSS, unit within 0.5 to 1 mV, at least 0.6 mV at tt_27 | W = 0.98 um, L = 0.15 um a unit, units 1, 2, 4 and 8 |
-| Trim unit | (2 Cov VDD + WLCox(VDD - VCM - VTH))/(C + Cextra) | 0.628 mV at ff_m40_caphigh to 0.798 mV at ss_125_caplow, 0.690 mV at tt_27 |
-| Trim range | 15 units each way | at least 9.4 mV |
-| Untrimmed differential pedestal | mismatch of the bottom-plate switches and the arrays, tt_27 | 0.022 mV rms with independent fingers (mult), 0.075 mV rms with the fingers as one instance (m) |
+| Reset switch | body at VCM, top plate to half an LSB in the hold phase less 3 ns, Ron within 1/3 of the bound | W = 1.50 um x 2 fingers, L = 0.15 um, 2125 ohm at fs_m40 |
+| Track path, series R | main switch bootstrapped plus bottom-plate switch, against R << 0.72/(fs C B) | 401 ohm at fs_m40, bound 1235 ohm there |
+| VCM switches at ss_m40, VDD = 1.8 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 297 ohm, reset 1783 ohm (bound 9752 ohm), main 50 ohm, track path 347 ohm against the bound 1235 ohm (3.56 times below it), residue 5.6e-08 LSB at the end of track |
+| VCM switches at ff_125_1v62, VDD = 1.62 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 600 ohm, reset 3599 ohm (bound 9883 ohm), main 77 ohm, track path 677 ohm against the bound 1235 ohm (1.82 times below it), residue 0.0029 LSB at the end of track |
+| Pedestal per side, tt_27 | (Q/2 + Cov VDD)/(C + Cextra), Q from the operating point | 8.48 mV (channel half 2.16 mV, overlap 6.32 mV) |
+| Largest pedestal per side | over the corners | 9.89 mV at ss_125_caplow |
+| Trim dummy | body at VSS, width of the schematic (sized by the pedestal bench), unit within 0.5 to 1 mV, at least 0.6 mV at tt_27 | W = 0.88 um, L = 0.15 um a unit, units 1, 2, 4 and 8 |
+| Trim unit | (Q + 2 Cov VDD)/(C + Cextra), Q from the operating point | 0.666 mV at ff_m40_caphigh to 0.855 mV at ss_125_caplow, 0.740 mV at tt_27 |
+| Trim range | 15 units each way | at least 10.0 mV |
+| Untrimmed differential pedestal | mismatch of the bottom-plate switches and the arrays, tt_27, slope Cgg/(2(C + Cextra)) per volt of VTH | 0.031 mV rms with independent fingers (mult), 0.106 mV rms with the fingers as one instance (m) |
 | Jitter bound | dt << 1/(2^B pi fs) | 6.22 ps |
 
 ## 5. Corners
 
 The table below gives the figures at each characterisation corner. The hold capacitor follows the corner's capacitor values, and the switches and dummies follow its process and temperature.
 
-| Corner | T (K) | C (pF) | Cextra (fF) | vn out (uV) | vn in (uV) | Ron main (ohm) | Ron bootstrapped (ohm) | Ron bottom (ohm) | Pedestal (mV) | Trim unit (mV) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_m40 | 233.15 | 1.166 | 97.3 | 71.4 | 77.3 | 36.4 | 44.1 | 207 | 6.69 | 0.688 |
-| tt_27 | 300.15 | 1.166 | 97.3 | 81.0 | 87.7 | 46.3 | 55.6 | 201 | 6.88 | 0.690 |
-| tt_125 | 398.15 | 1.166 | 97.9 | 93.3 | 101.1 | 61.4 | 72.7 | 210 | 7.16 | 0.739 |
-| ss_m40 | 233.15 | 1.166 | 98.0 | 71.4 | 77.4 | 40.7 | 49.7 | 297 | 6.40 | 0.663 |
-| ss_27 | 300.15 | 1.166 | 98.0 | 81.0 | 87.8 | 52.1 | 63.0 | 264 | 6.62 | 0.663 |
-| ss_125 | 398.15 | 1.166 | 98.0 | 93.2 | 101.1 | 69.4 | 82.6 | 257 | 6.95 | 0.693 |
-| ff_m40 | 233.15 | 1.166 | 96.4 | 71.4 | 77.3 | 32.5 | 39.3 | 150 | 6.95 | 0.713 |
-| ff_27 | 300.15 | 1.166 | 96.4 | 81.0 | 87.7 | 41.1 | 49.1 | 157 | 7.12 | 0.742 |
-| ff_125 | 398.15 | 1.166 | 96.4 | 93.3 | 101.0 | 54.2 | 64.0 | 174 | 7.36 | 0.787 |
-| sf_m40 | 233.15 | 1.166 | 95.5 | 71.4 | 77.3 | 34.9 | 41.9 | 140 | 6.90 | 0.708 |
-| sf_27 | 300.15 | 1.166 | 95.5 | 81.0 | 87.7 | 44.3 | 52.7 | 149 | 7.09 | 0.741 |
-| sf_125 | 398.15 | 1.166 | 95.5 | 93.3 | 101.0 | 58.5 | 68.8 | 165 | 7.38 | 0.791 |
-| fs_m40 | 233.15 | 1.166 | 99.7 | 71.3 | 77.4 | 38.0 | 46.7 | 354 | 6.47 | 0.686 |
-| fs_27 | 300.15 | 1.166 | 98.9 | 80.9 | 87.8 | 48.6 | 59.0 | 299 | 6.67 | 0.687 |
-| fs_125 | 398.15 | 1.166 | 98.9 | 93.2 | 101.1 | 64.6 | 77.3 | 283 | 6.96 | 0.689 |
-| ss_125_caplow | 398.15 | 1.000 | 98.0 | 100.1 | 109.9 | 69.4 | 82.6 | 257 | 8.01 | 0.798 |
-| ff_m40_caphigh | 233.15 | 1.338 | 96.4 | 67.0 | 71.8 | 32.5 | 39.3 | 150 | 6.12 | 0.628 |
+| Corner | T (K) | C (pF) | Cextra (fF) | vn out (uV) | vn in (uV) | Ron main (ohm) | Ron bootstrapped (ohm) | Ron bottom (ohm) | Ron reset (ohm) | Track path R (ohm) | Pedestal (mV) | Trim unit (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_m40 | 233.15 | 1.166 | 96.1 | 71.4 | 77.3 | 36.4 | 44.1 | 207 | 1244 | 251 | 8.13 | 0.711 |
+| tt_27 | 300.15 | 1.166 | 96.1 | 81.0 | 87.7 | 46.3 | 55.6 | 201 | 1209 | 257 | 8.48 | 0.740 |
+| tt_125 | 398.15 | 1.166 | 96.8 | 93.3 | 101.0 | 61.4 | 72.7 | 210 | 1259 | 283 | 8.98 | 0.782 |
+| ss_m40 | 233.15 | 1.166 | 96.8 | 71.4 | 77.3 | 40.7 | 49.7 | 297 | 1783 | 347 | 7.72 | 0.670 |
+| ss_27 | 300.15 | 1.166 | 96.8 | 81.0 | 87.7 | 52.1 | 63.0 | 264 | 1585 | 327 | 8.07 | 0.699 |
+| ss_125 | 398.15 | 1.166 | 96.8 | 93.3 | 101.0 | 69.4 | 82.6 | 257 | 1543 | 340 | 8.59 | 0.742 |
+| ff_m40 | 233.15 | 1.166 | 95.3 | 71.4 | 77.3 | 32.5 | 39.3 | 150 | 902 | 190 | 8.55 | 0.757 |
+| ff_27 | 300.15 | 1.166 | 95.3 | 81.1 | 87.7 | 41.1 | 49.1 | 157 | 941 | 206 | 8.90 | 0.785 |
+| ff_125 | 398.15 | 1.166 | 95.3 | 93.3 | 101.0 | 54.2 | 64.0 | 174 | 1042 | 238 | 9.41 | 0.826 |
+| sf_m40 | 233.15 | 1.166 | 94.4 | 71.5 | 77.2 | 34.9 | 41.9 | 140 | 841 | 182 | 8.50 | 0.751 |
+| sf_27 | 300.15 | 1.166 | 94.4 | 81.1 | 87.6 | 44.3 | 52.7 | 149 | 895 | 202 | 8.84 | 0.780 |
+| sf_125 | 398.15 | 1.166 | 94.4 | 93.4 | 100.9 | 58.5 | 68.8 | 165 | 992 | 234 | 9.34 | 0.822 |
+| fs_m40 | 233.15 | 1.166 | 98.5 | 71.3 | 77.4 | 38.0 | 46.7 | 354 | 2125 | 401 | 7.77 | 0.677 |
+| fs_27 | 300.15 | 1.166 | 97.7 | 81.0 | 87.8 | 48.6 | 59.0 | 299 | 1792 | 358 | 8.13 | 0.705 |
+| fs_125 | 398.15 | 1.166 | 97.7 | 93.3 | 101.1 | 64.6 | 77.3 | 283 | 1697 | 360 | 8.65 | 0.747 |
+| ss_125_caplow | 398.15 | 1.000 | 96.8 | 100.1 | 109.8 | 69.4 | 82.6 | 257 | 1543 | 340 | 9.89 | 0.855 |
+| ff_m40_caphigh | 233.15 | 1.338 | 95.3 | 67.0 | 71.8 | 32.5 | 39.3 | 150 | 902 | 190 | 7.53 | 0.666 |
 
 ## 6. Notes
 
 The bottom-plate switch has its body tied to its source, because with the body at VSS its source at VCM raises VTH to 0.88 V at tt_27 and the switch barely conducts (2684 ohm at fs_m40 for the same size). The trim dummies keep their body at VSS, where their channel is weak and the overlap charge, which varies little over the corners, sets the unit.
+
+The channel charge of the bottom-plate switch and of the trim dummies is the sum of the drain and source charges of the kit's capacitance model at the on-bias. That model inverts the channel well below the current threshold VTH, so WLCox(VGS - VTH) would give about half the charge of a bottom-plate finger and a fifth of a dummy's. The gate of the bottom-plate switch falls in about 0.1 ns, faster than the held node can follow through the switch, so the overlap couples the whole gate swing onto the held node.
+
+The switches to VCM keep a gate at VDD. The track path stays 1.82 times below the bound at the worst of the corners and crossings (ff_125_1v62), and the residue of a quarter full-scale step at the end of track is at most 0.0029 LSB, so no VCM switch needs a boosted gate.
 
 The kit's model draws one VTH offset for each instance of nfet_01v8, so a switch written with m = N fingers has the mismatch of a single finger. Written with mult = N, each finger is drawn on its own, which is the physical case.
 
