@@ -5,12 +5,16 @@
 # Usage: tclsh benches/ron.tcl ?FILE? ?START PERIOD STOP?
 # FILE defaults to ron_ramp.txt in $SIGNOFF_DIR. The window holds whole tone
 # periods of benches/ron.sp, from the first full period after the tone starts
-# to the end of the ramp.
+# to the end of the ramp. The columns of benches/ron_sampler.sp name the
+# sampler's top plate and its positive side's gate instead.
 
 set ramp_start  260e-9
 set tone_period 10e-9
 set ramp_stop   450e-9
-set columns     {time v(in) v(out) i(vload) v(xdut.gate)}
+set headers     {
+    {time v(in) v(out) i(vload) v(xdut.gate)}
+    {time v(in) v(xdut.topp) i(vload) v(xdut.xbootp.gate)}
+}
 
 proc fail {message} {
     puts stderr "ron.tcl: $message"
@@ -49,9 +53,9 @@ if {[catch {open $path r} channel]} {
     fail "cannot read $path"
 }
 set header [string tolower [string trim [gets $channel]]]
-if {[regexp -all -inline {\S+} $header] ne $columns} {
+if {[regexp -all -inline {\S+} $header] ni $headers} {
     close $channel
-    fail "$path: header '$header' is not '$columns'"
+    fail "$path: header '$header' is not '[join $headers {' or '}]'"
 }
 set rows {}
 set number 1

@@ -150,3 +150,12 @@ case ron_bench_period_table {
     expect_equal [lindex $lines 2] "| 1.100 | 120.0 | 1.600 |"
     expect_equal [lindex $lines 4] "| 0.700 | 180.0 | 1.400 |"
 }
+
+# The sampler's deck names the top plate and the positive side's gate
+case ron_bench_sampler_header {
+    set f [ron_post [ron_wave sampler {150 150 150} {0.7 0.9 1.1} {1.6 1.6 1.6} 100 \
+        "time v(in) v(xdut.topp) i(vload) v(xdut.xbootp.gate)"]]
+    expect_equal [dict get $f ron_max] 150.00
+    ron_post_fails [ron_wave sampler_swapped {150 150 150} {0.7 0.9 1.1} {1.6 1.6 1.6} 100 \
+        "time v(in) v(xdut.xbootp.gate) i(vload) v(xdut.topp)"] {header}
+}
