@@ -145,12 +145,12 @@ XTN0N3  DUMMYN0    DUMMYBN0   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.
 XTN0P3  DUMMYN0    DUMMYBN0   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
 * Dummies of 8, 4, 2 and 1 units on each held node
-XDP3    OUTP       DUMMYP3    OUTP       VSS        sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 m=8
-XDP2    OUTP       DUMMYP2    OUTP       VSS        sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 m=4
-XDP1    OUTP       DUMMYP1    OUTP       VSS        sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 m=2
-XDP0    OUTP       DUMMYP0    OUTP       VSS        sky130_fd_pr__nfet_01v8 W=0.88 L=0.15
-XDN3    OUTN       DUMMYN3    OUTN       VSS        sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 m=8
-XDN2    OUTN       DUMMYN2    OUTN       VSS        sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 m=4
-XDN1    OUTN       DUMMYN1    OUTN       VSS        sky130_fd_pr__nfet_01v8 W=0.88 L=0.15 m=2
-XDN0    OUTN       DUMMYN0    OUTN       VSS        sky130_fd_pr__nfet_01v8 W=0.88 L=0.15
+XDP3    OUTP       DUMMYP3    OUTP       VSS        sky130_fd_pr__nfet_01v8 W=0.86 L=0.15 m=8
+XDP2    OUTP       DUMMYP2    OUTP       VSS        sky130_fd_pr__nfet_01v8 W=0.86 L=0.15 m=4
+XDP1    OUTP       DUMMYP1    OUTP       VSS        sky130_fd_pr__nfet_01v8 W=0.86 L=0.15 m=2
+XDP0    OUTP       DUMMYP0    OUTP       VSS        sky130_fd_pr__nfet_01v8 W=0.86 L=0.15
+XDN3    OUTN       DUMMYN3    OUTN       VSS        sky130_fd_pr__nfet_01v8 W=0.86 L=0.15 m=8
+XDN2    OUTN       DUMMYN2    OUTN       VSS        sky130_fd_pr__nfet_01v8 W=0.86 L=0.15 m=4
+XDN1    OUTN       DUMMYN1    OUTN       VSS        sky130_fd_pr__nfet_01v8 W=0.86 L=0.15 m=2
+XDN0    OUTN       DUMMYN0    OUTN       VSS        sky130_fd_pr__nfet_01v8 W=0.86 L=0.15
 .ends

@@ -97,7 +97,7 @@ case hand_trim_outside {
     must_fail {hand::check_trim {ss_125 0.7e-3} 0.5e-3 1.0e-3 0.6e-3 tt_27} {no trim unit at tt_27}
 }
 case hand_trim_schematic {
-    expect_equal [hand::schematic_trim] 0.880
+    expect_equal [hand::schematic_trim] 0.860
 }
 
 # ----------------------------------------------------------------------------

@@ -55,7 +55,7 @@ The sampler is sized for B = 10, VFS = 1.0 V differential, fs = 50 MS/s, VDD = 1
 | MiM unit | square, side chosen for the noise target at cap low | 8.35 um, 145.8 fF typical, 125.0 fF cap low, 167.2 fF cap high |
 | Units | even, point-symmetric 4 x 4 core with a dummy ring | 8 a side |
 | Hold capacitor per side | units times unit | 1.166 pF typical, 1.000 pF cap low (1.006 pF in the continuous model), 1.338 pF cap high |
-| Held node extra capacitance at ss_125 | load, plate, switch, dummies, routing | 96.8 fF (50, 17.9, 8.4, 10.5, 10 fF) |
+| Held node extra capacitance at ss_125 | load, plate, switch, dummies, routing | 96.6 fF (50, 17.9, 8.4, 10.3, 10 fF) |
 | Noise at ss_125 cap low | sqrt(2kT/(C + Cextra)), and over the hold gain | 100.1 uV at the output, 109.8 uV at the input |
 | Worst noise | over the corners | 100.1 uV at ss_125_caplow at the output, 109.8 uV at ss_125_caplow at the input |
 | On-resistance bound | R << 0.72/(fs C B) | 1235 ohm at 1.166 pF, total series R held to 1/3 of it |
@@ -72,13 +72,13 @@ The sampler is sized for B = 10, VFS = 1.0 V differential, fs = 50 MS/s, VDD = 1
 | Bottom-plate switch Ron | operating point at VDS = 0 | 354 ohm at fs_m40, 2684 ohm at fs_m40 with the body at VSS |
 | Reset switch | body at VCM, top plate to half an LSB in the hold phase less 3 ns, Ron within 1/3 of the bound | W = 1.50 um x 2 fingers, L = 0.15 um, 2125 ohm at fs_m40 |
 | Track path, series R | main switch bootstrapped plus bottom-plate switch, against R << 0.72/(fs C B) | 401 ohm at fs_m40, bound 1235 ohm there |
-| VCM switches at ss_m40, VDD = 1.8 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 297 ohm, reset 1783 ohm (bound 9752 ohm), main 50 ohm, track path 347 ohm against the bound 1235 ohm (3.56 times below it), residue 5.6e-08 LSB at the end of track |
-| VCM switches at ff_125_1v62, VDD = 1.62 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 600 ohm, reset 3599 ohm (bound 9883 ohm), main 77 ohm, track path 677 ohm against the bound 1235 ohm (1.82 times below it), residue 0.0029 LSB at the end of track |
+| VCM switches at ss_m40, VDD = 1.8 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 297 ohm, reset 1783 ohm (bound 9771 ohm), main 50 ohm, track path 347 ohm against the bound 1235 ohm (3.56 times below it), residue 5.6e-08 LSB at the end of track |
+| VCM switches at ff_125_1v62, VDD = 1.62 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 600 ohm, reset 3599 ohm (bound 9902 ohm), main 77 ohm, track path 677 ohm against the bound 1235 ohm (1.82 times below it), residue 0.0029 LSB at the end of track |
 | Pedestal per side, tt_27 | (Q/2 + Cov VDD)/(C + Cextra), Q from the operating point | 8.48 mV (channel half 2.16 mV, overlap 6.32 mV) |
 | Largest pedestal per side | over the corners | 9.89 mV at ss_125_caplow |
-| Trim dummy | body at VSS, width of the schematic (sized by the pedestal bench), unit within 0.5 to 1 mV, at least 0.6 mV at tt_27 | W = 0.88 um, L = 0.15 um a unit, units 1, 2, 4 and 8 |
-| Trim unit | (Q + 2 Cov VDD)/(C + Cextra), Q from the operating point | 0.666 mV at ff_m40_caphigh to 0.855 mV at ss_125_caplow, 0.740 mV at tt_27 |
-| Trim range | 15 units each way | at least 10.0 mV |
+| Trim dummy | body at VSS, width of the schematic (sized by the pedestal bench), unit within 0.5 to 1 mV, at least 0.6 mV at tt_27 | W = 0.86 um, L = 0.15 um a unit, units 1, 2, 4 and 8 |
+| Trim unit | (Q + 2 Cov VDD)/(C + Cextra), Q from the operating point | 0.651 mV at ff_m40_caphigh to 0.836 mV at ss_125_caplow, 0.724 mV at tt_27 |
+| Trim range | 15 units each way | at least 9.8 mV |
 | Untrimmed differential pedestal | mismatch of the bottom-plate switches and the arrays, tt_27, slope Cgg/(2(C + Cextra)) per volt of VTH | 0.031 mV rms with independent fingers (mult), 0.106 mV rms with the fingers as one instance (m) |
 | Jitter bound | dt << 1/(2^B pi fs) | 6.22 ps |
 
@@ -88,23 +88,23 @@ The table below gives the figures at each characterisation corner. The hold capa
 
 | Corner | T (K) | C (pF) | Cextra (fF) | vn out (uV) | vn in (uV) | Ron main (ohm) | Ron bootstrapped (ohm) | Ron bottom (ohm) | Ron reset (ohm) | Track path R (ohm) | Pedestal (mV) | Trim unit (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_m40 | 233.15 | 1.166 | 96.1 | 71.4 | 77.3 | 36.4 | 44.1 | 207 | 1244 | 251 | 8.13 | 0.711 |
-| tt_27 | 300.15 | 1.166 | 96.1 | 81.0 | 87.7 | 46.3 | 55.6 | 201 | 1209 | 257 | 8.48 | 0.740 |
-| tt_125 | 398.15 | 1.166 | 96.8 | 93.3 | 101.0 | 61.4 | 72.7 | 210 | 1259 | 283 | 8.98 | 0.782 |
-| ss_m40 | 233.15 | 1.166 | 96.8 | 71.4 | 77.3 | 40.7 | 49.7 | 297 | 1783 | 347 | 7.72 | 0.670 |
-| ss_27 | 300.15 | 1.166 | 96.8 | 81.0 | 87.7 | 52.1 | 63.0 | 264 | 1585 | 327 | 8.07 | 0.699 |
-| ss_125 | 398.15 | 1.166 | 96.8 | 93.3 | 101.0 | 69.4 | 82.6 | 257 | 1543 | 340 | 8.59 | 0.742 |
-| ff_m40 | 233.15 | 1.166 | 95.3 | 71.4 | 77.3 | 32.5 | 39.3 | 150 | 902 | 190 | 8.55 | 0.757 |
-| ff_27 | 300.15 | 1.166 | 95.3 | 81.1 | 87.7 | 41.1 | 49.1 | 157 | 941 | 206 | 8.90 | 0.785 |
-| ff_125 | 398.15 | 1.166 | 95.3 | 93.3 | 101.0 | 54.2 | 64.0 | 174 | 1042 | 238 | 9.41 | 0.826 |
-| sf_m40 | 233.15 | 1.166 | 94.4 | 71.5 | 77.2 | 34.9 | 41.9 | 140 | 841 | 182 | 8.50 | 0.751 |
-| sf_27 | 300.15 | 1.166 | 94.4 | 81.1 | 87.6 | 44.3 | 52.7 | 149 | 895 | 202 | 8.84 | 0.780 |
-| sf_125 | 398.15 | 1.166 | 94.4 | 93.4 | 100.9 | 58.5 | 68.8 | 165 | 992 | 234 | 9.34 | 0.822 |
-| fs_m40 | 233.15 | 1.166 | 98.5 | 71.3 | 77.4 | 38.0 | 46.7 | 354 | 2125 | 401 | 7.77 | 0.677 |
-| fs_27 | 300.15 | 1.166 | 97.7 | 81.0 | 87.8 | 48.6 | 59.0 | 299 | 1792 | 358 | 8.13 | 0.705 |
-| fs_125 | 398.15 | 1.166 | 97.7 | 93.3 | 101.1 | 64.6 | 77.3 | 283 | 1697 | 360 | 8.65 | 0.747 |
-| ss_125_caplow | 398.15 | 1.000 | 96.8 | 100.1 | 109.8 | 69.4 | 82.6 | 257 | 1543 | 340 | 9.89 | 0.855 |
-| ff_m40_caphigh | 233.15 | 1.338 | 95.3 | 67.0 | 71.8 | 32.5 | 39.3 | 150 | 902 | 190 | 7.53 | 0.666 |
+| tt_m40 | 233.15 | 1.166 | 95.9 | 71.4 | 77.3 | 36.4 | 44.1 | 207 | 1244 | 251 | 8.13 | 0.695 |
+| tt_27 | 300.15 | 1.166 | 95.9 | 81.0 | 87.7 | 46.3 | 55.6 | 201 | 1209 | 257 | 8.48 | 0.724 |
+| tt_125 | 398.15 | 1.166 | 96.5 | 93.3 | 101.0 | 61.4 | 72.7 | 210 | 1259 | 283 | 8.99 | 0.765 |
+| ss_m40 | 233.15 | 1.166 | 96.6 | 71.4 | 77.3 | 40.7 | 49.7 | 297 | 1783 | 347 | 7.72 | 0.655 |
+| ss_27 | 300.15 | 1.166 | 96.6 | 81.0 | 87.7 | 52.1 | 63.0 | 264 | 1585 | 327 | 8.07 | 0.684 |
+| ss_125 | 398.15 | 1.166 | 96.6 | 93.3 | 101.0 | 69.4 | 82.6 | 257 | 1543 | 340 | 8.59 | 0.726 |
+| ff_m40 | 233.15 | 1.166 | 95.1 | 71.4 | 77.3 | 32.5 | 39.3 | 150 | 902 | 190 | 8.56 | 0.740 |
+| ff_27 | 300.15 | 1.166 | 95.1 | 81.1 | 87.7 | 41.1 | 49.1 | 157 | 941 | 206 | 8.90 | 0.767 |
+| ff_125 | 398.15 | 1.166 | 95.1 | 93.4 | 101.0 | 54.2 | 64.0 | 174 | 1042 | 238 | 9.41 | 0.808 |
+| sf_m40 | 233.15 | 1.166 | 94.2 | 71.5 | 77.2 | 34.9 | 41.9 | 140 | 841 | 182 | 8.50 | 0.734 |
+| sf_27 | 300.15 | 1.166 | 94.2 | 81.1 | 87.6 | 44.3 | 52.7 | 149 | 895 | 202 | 8.84 | 0.763 |
+| sf_125 | 398.15 | 1.166 | 94.2 | 93.4 | 100.9 | 58.5 | 68.8 | 165 | 992 | 234 | 9.34 | 0.804 |
+| fs_m40 | 233.15 | 1.166 | 98.2 | 71.4 | 77.4 | 38.0 | 46.7 | 354 | 2125 | 401 | 7.78 | 0.661 |
+| fs_27 | 300.15 | 1.166 | 97.4 | 81.0 | 87.7 | 48.6 | 59.0 | 299 | 1792 | 358 | 8.13 | 0.689 |
+| fs_125 | 398.15 | 1.166 | 97.4 | 93.3 | 101.1 | 64.6 | 77.3 | 283 | 1697 | 360 | 8.65 | 0.730 |
+| ss_125_caplow | 398.15 | 1.000 | 96.6 | 100.1 | 109.8 | 69.4 | 82.6 | 257 | 1543 | 340 | 9.89 | 0.836 |
+| ff_m40_caphigh | 233.15 | 1.338 | 95.1 | 67.0 | 71.8 | 32.5 | 39.3 | 150 | 902 | 190 | 7.53 | 0.651 |
 
 ## 6. Notes
 
