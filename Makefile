@@ -7,6 +7,7 @@ KIT      ?= sky130
 MAGIC    ?= magic
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
+JOBS     ?= 2
 
 export PDK_ROOT
 
@@ -59,7 +60,7 @@ checks: $(RING_CELLS:%=check-ring-%) check-centroid
 # Each run's specification table is printed whether the run passes or not
 signoff: gds
 	@for run in $(RUNS); do \
-	    $(SIGNOFF) run signoff/$$run.toml; status=$$?; \
+	    $(SIGNOFF) run signoff/$$run.toml -j $(JOBS); status=$$?; \
 	    echo "== specification table of $$run"; \
 	    cat build/signoff/$$run/spec/table.md || status=1; \
 	    [ $$status -eq 0 ] || exit 1; \
