@@ -50,12 +50,12 @@ The table below lists every finding with its failing case, its fix and the test 
      - medium
      - With an untrimmed pedestal of about 0.04 mV every sample takes code zero, so a doubled LSB dummy changes nothing that a row sees.
      - The pedestal bench steps all 31 signed codes and prints ``residue_span``, the unit lies between 0.5 and 1.0 mV at every corner, and the hand pedestal includes body effect and the overlap term.
-     - ``make hand`` prints the trim unit at every corner (0.628 to 0.798 mV), and ``hand_pedestal_terms``, ``hand_trim_orders`` and ``hand_trim_outside`` test its procedures. The fault is not built yet (``eupsamplecells:fault:trim_lsb_double``, ``sampler:faults:trim_lsb_double``).
+     - ``make hand`` prints the trim unit at every corner (0.651 to 0.836 mV), and ``hand_pedestal_terms``, ``hand_trim_orders`` and ``hand_trim_outside`` test its procedures. ``signoff run signoff/sampler.toml -j 2`` measures ``residue_span`` at 0.338 to 0.428 mV on the schematic, and its fault ``trim_lsb_double`` is caught by ``spec:residue_span/schematic`` (0.673 to 0.853 mV). The fault on the extracted sampler waits for the layout.
    * - R4
      - medium
      - The default reltol of 1e-3 allows about 0.9 mV on a 0.9 V node, more than the 0.5 mV row.
      - The pedestal deck sets reltol 1e-5 and vntol 1e-7.
-     - Not built yet (``eupsamplecells:bench:pedestal``).
+     - ``benches/pedestal.sp`` sets reltol 1e-5 and vntol 1e-7. ``tclsh hand/pedestal_check.tcl tolerance`` ran mismatch sample 8 at tt_27 with both tolerances and ten times tighter, and ``trimmed`` moved from 0.2385 to 0.2374 mV (by 0.0011 mV, against the 0.05 mV allowed). ``pedestal_tolerance_limit`` tests the comparison.
    * - R5
      - medium
      - Swapping two neighbouring units moves each centroid by about 1/n of a pitch, inside a half-pitch limit.
@@ -85,7 +85,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - low
      - A linear calibration walk takes 53 to 91 CPU-minutes for the pedestal alone.
      - The calibration is a signed successive-approximation search, tight tolerances are set in the pedestal deck only, a fault build remakes only the touched cell, and the budget document holds a run-count table.
-     - ``.ci/run`` prints the time of every step and of the whole run. The run-count table needs the first extracted sampler, which is not built yet (``eupsamplecells:block:sampler``).
+     - ``.ci/run`` prints the time of every step and of the whole run. ``doc/budget.md`` holds the run-count table with the seconds per clock period of the sampler's schematic, and projects the extracted sampler from the bootstrapped switch until the first extracted sampler exists (``eupsamplecells:block:sampler``).
    * - R11
      - medium
      - With no locked pending list the first sampler landing fails on every unmet row, and the bootstrapped switch has no rows of its own.
@@ -100,12 +100,12 @@ The table below lists every finding with its failing case, its fix and the test 
      - high
      - A set trim dummy's charge follows the held voltage, which an FFT run at code zero never sees.
      - A set dummy is driven from the bottom-plate phase, and the ``fft`` bench runs at codes -15, 0 and +15 and prints the lowest SFDR.
-     - Not built yet (``eupsamplecells:bench:fft``, ``sampler:spec:sfdr``).
+     - ``cells/sampler.spice`` drives each set dummy's gate from the bottom-plate phase through a NAND and an inverter, so the gate falls after the bottom-plate switch is off and stays at VSS in hold. The FFT bench at codes -15, 0 and +15 is not built yet (``eupsamplecells:bench:fft``, ``sampler:spec:sfdr``).
    * - S3
      - high
      - One side's trim can do nothing, or the range can fall below 7.5 mV at one corner, while ``residue_span`` and ``trimmed`` pass.
      - The pedestal bench prints ``trim_range``, signed so that a wrong direction is negative, and holds it to at least 7.5 mV at every corner.
-     - Not built yet (``eupsamplecells:bench:pedestal``).
+     - ``signoff run signoff/sampler.toml -j 2`` holds the own row ``trim_range`` (at least 7.5 mV) on the schematic at 10.10 to 12.79 mV. The test ``pedestal_disconnected_trim`` runs the bench with the negative side's dummies held at VSS and gets 0.0003 mV, which fails the row, and ``pedestal_post_range_reversed`` and ``pedestal_post_range_dead_side`` test the sign and the dead side in the post script.
    * - S4
      - high
      - A behavioural model that holds +0.5 V for +0.5 V in passes a test made with the inputs at VCM.
@@ -115,7 +115,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - high
      - Switches to VCM with their body at VSS have 0.02 V of overdrive at tt_27 and none at ss_m40.
      - The VCM switches keep their body at their source, their Ron is printed at ss_m40 and at the low-supply crossing, a switch that misses gets a boosted gate, and the trim unit is sized from overlap charge.
-     - ``make hand`` sizes the bottom-plate switch with its body at its source and prints its Ron at every corner (at most 354 ohm, at fs_m40). The reset switch, the ``ron`` bench and the crossing run are not built yet (``eupsamplecells:block:sampler``, ``eupsamplecells:bench:ron``, ``eupsamplecells:run:crossings``).
+     - ``make hand`` sizes the bottom-plate switch (12 fingers) and the reset switch (2 fingers) with their bodies at VCM, and prints their Ron at every corner and at the crossings ss_m40 and ff_125 at 1.62 V. The track path stays 1.82 times below its bound at the worst of them (677 ohm at ff_125 at 1.62 V), so no gate is boosted. The sampler's ``ron`` bench reads the bottom-plate switch at 156 to 261 ohm at the sign-off corners and 298 and 585 ohm at those crossings (``signoff sim signoff/sampler_crossings.toml pedestal ron --corner ss_m40,ff_125_1v62,sf_125 --schematic --samples 0``). The crossing run of the extracted sampler waits for the layout (``eupsamplecells:run:crossings``).
    * - S6
      - high
      - At the first clock edge with empty capacitors the booster nodes split by up to 2 VDD and forward-bias a p-well.
@@ -130,12 +130,12 @@ The table below lists every finding with its failing case, its fix and the test 
      - high
      - At the start of hold the input drives the bottom-plate pull-down, and no ideal source shows the charge drawn.
      - The ``ron`` bench prints ``qin`` at both full-scale polarities, the datasheet states it, and the pull-down is sized with the discharge delay.
-     - Not built yet (``eupsamplecells:bench:ron``, ``eupsamplecells:view:datasheet``).
+     - The sampler's ``ron`` bench prints ``qin`` of 0.21 to 0.34 pC over both levels and the sign-off corners on the schematic (``signoff run signoff/sampler.toml -j 2``). The sampler's datasheet is not built yet (``eupsamplecells:view:datasheet``).
    * - S9
      - low
      - One transient a code gives about 550 transients a run, past the CI budget.
      - All 31 codes are stepped in one transient, and the chosen code is confirmed by one short run.
-     - Not built yet (``eupsamplecells:bench:pedestal``).
+     - The pedestal bench steps all 31 codes in one transient of 33 periods and confirms the chosen code by one short run of 3 periods, and ``doc/budget.md`` counts its runs. The sampler's sign-off run took 5 min 8 s on two cores on the schematic.
    * - S10
      - medium
      - With the output on a bare capacitor the input moves away from the held output, so a correct switch fails the forward-bias limit.
@@ -175,7 +175,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - high
      - A trim unit of 0.98 um gave 0.83 mV at tt_27 against 0.69 mV by hand, and can pass 1.0 mV at a low-capacitance corner.
      - The unit is sized from the bench to about 0.75 mV at tt_27, and the hand charge model is mended until it agrees within 25 %.
-     - ``make hand`` still gives 0.690 mV at tt_27 for the 0.98 um unit. The bench sizing and the comparison are not built yet (``eupsamplecells:bench:pedestal``).
+     - The pedestal bench sized the unit to 0.86 um, which gives 0.746 mV at tt_27 and at most 0.945 mV at the crossing sf_125 with low capacitance. The mended hand model takes the channel charge from the operating point and the overlap over the whole gate swing, and ``pedestal_hand_corners`` compares it with the bench at the three sign-off corners within 25 % (trim unit -1.4 to +0.6 %, one side's pedestal +0.1 to +3.5 %).
 
 3. Own layout checks
 --------------------
