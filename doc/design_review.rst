@@ -50,7 +50,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - medium
      - With an untrimmed pedestal of about 0.04 mV every sample takes code zero, so a doubled LSB dummy changes nothing that a row sees.
      - The pedestal bench steps all 31 signed codes and prints ``residue_span``, the unit lies between 0.5 and 1.0 mV at every corner, and the hand pedestal includes body effect and the overlap term.
-     - ``make hand`` prints the trim unit at every corner (0.651 to 0.836 mV), and ``hand_pedestal_terms``, ``hand_trim_orders`` and ``hand_trim_outside`` test its procedures. ``signoff run signoff/sampler.toml -j 2`` measures ``residue_span`` at 0.338 to 0.428 mV on the schematic, and its fault ``trim_lsb_double`` is caught by ``spec:residue_span/schematic`` (0.673 to 0.853 mV). The fault on the extracted sampler waits for the layout.
+     - ``make hand`` prints the trim unit at every corner (0.651 to 0.836 mV), and ``hand_pedestal_terms``, ``hand_trim_orders`` and ``hand_trim_outside`` test its procedures. ``signoff run signoff/sampler.toml -j 2`` measures ``residue_span`` at 0.338 to 0.428 mV on the schematic, and its fault ``trim_lsb_double`` is caught by ``spec:residue_span/schematic`` (0.673 to 0.853 mV). The fault on the extracted sampler waits for the layout. Over the eight mismatch samples at tt_27 of that run every sample takes code zero, and the untrimmed differential pedestal has 0.115 mV rms against 0.106 mV rms by hand from the kit's mismatch coefficients, with each switch's fingers drawn as one instance.
    * - R4
      - medium
      - The default reltol of 1e-3 allows about 0.9 mV on a 0.9 V node, more than the 0.5 mV row.
@@ -115,7 +115,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - high
      - Switches to VCM with their body at VSS have 0.02 V of overdrive at tt_27 and none at ss_m40.
      - The VCM switches keep their body at their source, their Ron is printed at ss_m40 and at the low-supply crossing, a switch that misses gets a boosted gate, and the trim unit is sized from overlap charge.
-     - ``make hand`` sizes the bottom-plate switch (12 fingers) and the reset switch (2 fingers) with their bodies at VCM, and prints their Ron at every corner and at the crossings ss_m40 and ff_125 at 1.62 V. The track path stays 1.82 times below its bound at the worst of them (677 ohm at ff_125 at 1.62 V), so no gate is boosted. The sampler's ``ron`` bench reads the bottom-plate switch at 156 to 261 ohm at the sign-off corners and 298 and 585 ohm at those crossings (``signoff sim signoff/sampler_crossings.toml pedestal ron --corner ss_m40,ff_125_1v62,sf_125 --schematic --samples 0``). The crossing run of the extracted sampler waits for the layout (``eupsamplecells:run:crossings``).
+     - ``make hand`` sizes the bottom-plate switch (12 fingers) and the reset switch (2 fingers) with their bodies at VCM, and prints their Ron at every corner and at the crossings ss_m40 and ff_125 at 1.62 V. The track path stays 1.82 times below its bound at the worst of them (677 ohm at ff_125 at 1.62 V), so no gate is boosted. The sampler's ``ron`` bench reads the bottom-plate switch at 156 to 261 ohm at the sign-off corners and 298 and 585 ohm at those crossings (``signoff sim signoff/sampler_crossings.toml pedestal ron --corner ss_m40,ff_125_1v62,sf_125 --schematic --samples 0``). The same command runs the pedestal bench at ss_m40, where each side's pedestal is 7.92 mV, the unit 0.675 mV, ``residue_span`` 0.339 mV and ``trim_range`` 10.13 mV. The crossing run of the extracted sampler waits for the layout (``eupsamplecells:run:crossings``).
    * - S6
      - high
      - At the first clock edge with empty capacitors the booster nodes split by up to 2 VDD and forward-bias a p-well.
