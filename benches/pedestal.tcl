@@ -14,12 +14,7 @@ proc fail {message} {
     exit 1
 }
 
-proc number {path number value} {
-    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-        fail "$path line $number: '$value' is not a number"
-    }
-    return [expr {double($value)}]
-}
+source [file join [file dirname [file normalize [info script]]] table.tcl]
 
 # ----------------------------------------------------------------------------
 # Arguments
@@ -41,37 +36,18 @@ if {[llength $argv] == 2} {
 # Levels of every signed code
 # ----------------------------------------------------------------------------
 
-if {[catch {open $levels_path r} channel]} {
-    fail "cannot read $levels_path"
-}
-set header [string tolower [string trim [gets $channel]]]
-if {[regexp -all -inline {\S+} $header] ne $columns} {
-    close $channel
-    fail "$levels_path: header '$header' is not '$columns'"
-}
-set number 1
-while {[gets $channel line] >= 0} {
-    incr number
-    if {[string trim $line] eq ""} { continue }
-    set fields [regexp -all -inline {\S+} $line]
-    if {[llength $fields] != 4} {
-        close $channel
-        fail "$levels_path line $number: [llength $fields] fields, 4 expected"
-    }
+foreach fields [read_table $levels_path $columns] {
     set code [lindex $fields 0]
     if {![string is integer -strict $code] || abs($code) > $top} {
-        close $channel
-        fail "$levels_path line $number: '$code' is not a code from -$top to $top"
+        fail "$levels_path: '$code' is not a code from -$top to $top"
     }
     if {[info exists level($code)]} {
-        close $channel
-        fail "$levels_path line $number: code $code appears twice"
+        fail "$levels_path: code $code appears twice"
     }
     foreach name {level positive negative} value [lrange $fields 1 end] {
-        set ${name}($code) [number $levels_path $number $value]
+        set ${name}($code) [expr {double($value)}]
     }
 }
-close $channel
 for {set code -$top} {$code <= $top} {incr code} {
     if {![info exists level($code)]} {
         fail "$levels_path: no level of code $code"

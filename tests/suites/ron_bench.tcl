@@ -159,3 +159,12 @@ case ron_bench_sampler_header {
     ron_post_fails [ron_wave sampler_swapped {150 150 150} {0.7 0.9 1.1} {1.6 1.6 1.6} 100 \
         "time v(in) v(xdut.xbootp.gate) i(vload) v(xdut.topp)"] {header}
 }
+
+# A value that is no plain decimal number
+case ron_bench_nan {
+    set path [ron_wave nan {150 150 150} {0.7 0.9 1.1} {1.6 1.6 1.6}]
+    set channel [open $path a]
+    puts $channel "2.9e-08 0.9 nan 1e-6 2.5"
+    close $channel
+    ron_post_fails $path {'nan' is not a number}
+}

@@ -6,7 +6,7 @@ eupsamplecells is a library of SKY130 layout primitives, written as Magic Tcl ge
 
 The primitives and their test cells are built and signed off. The primitives are the NMOS switch, the half-width dummy switch, the ABBA switch pair, the common-centroid MiM array, the guard ring and the current mirror, each with a test cell under `layout/cells/`. The static CMOS gates (inverter, NAND2 and NOR2) form the clock-phase chain of the bootstrapped switch, which `prim::phase_chain` draws for any block and `logic_test` holds alone. The single MiM capacitor has the test cell `mimcap_test`. The hand analysis in `doc/hand-analysis.md` sizes the sampler.
 
-The bootstrapped switch (`bootswitch`) has a schematic, a layout in its own n-well guard ring (`layout/cells/bootswitch.tcl`), the Ron bench and the planted fault `bootcap_tenth`. Its datasheet is `doc/bootswitch.md`. Its run `signoff run signoff/bootswitch.toml` ends `SIGNOFF OPEN`, because the device stress row has no bench on the main branch yet. The track-and-hold (`sampler`) has a schematic (`cells/sampler.spice`) with its clock generator, two bootstrapped switches, the hold capacitors, the bottom-plate and reset switches and the 4-bit trim, but no layout yet. Its pedestal bench with the trim calibration and its Ron bench run on that schematic. None of the sampler's views (symbol, LEF, behavioural model, datasheet) exists. Every row, part and planted fault that is not met or not built is listed in `signoff/pending`.
+The bootstrapped switch (`bootswitch`) has a schematic, a layout in its own n-well guard ring (`layout/cells/bootswitch.tcl`), the Ron bench, the device stress bench and the planted fault `bootcap_tenth`. Its datasheet is `doc/bootswitch.md`. Its run `signoff run signoff/bootswitch.toml` ends `SIGNOFF OPEN`, because the device stress row is not met at start-up (see the datasheet). The track-and-hold (`sampler`) has a schematic (`cells/sampler.spice`) with its clock generator, two bootstrapped switches, the hold capacitors, the bottom-plate and reset switches and the 4-bit trim, but no layout yet. Its pedestal bench with the trim calibration, its Ron bench and its FFT bench run on that schematic. None of the sampler's views (symbol, LEF, behavioural model, datasheet) exists. Every row, part and planted fault that is not met or not built is listed in `signoff/pending`.
 
 ## 2. Commands
 
@@ -21,7 +21,7 @@ Two commands cover the work, both run from the repository root.
 
 ## 3. Tools
 
-The machine must hold Magic, Netgen, ngspice, KLayout, `signoff` (the sign-off command installed and tested on the design machine) and the sky130A process kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` checks that they are present and fails naming any that is missing. It installs only `make`, `tcl`, `tcllib`, `git` and `patch` from the distribution, then runs `signoff lock` and `make test`.
+The machine must hold Magic, Netgen, ngspice, KLayout, `signoff` (the sign-off command installed and tested on the design machine) and the sky130A process kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` checks that they are present and fails naming any that is missing. It installs only `make`, `tcl`, `tcllib`, `git`, `patch` and `python3-numpy` from the distribution, then runs `signoff lock` and `make test`. numpy serves only as the independent reference for the DFT of the FFT bench's post script in the own tests.
 
 ## 4. Sign-off and figures
 
