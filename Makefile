@@ -14,7 +14,7 @@ export PDK_ROOT
 CELLS    := $(basename $(notdir $(wildcard layout/cells/*.tcl)))
 GDS      := $(CELLS:%=build/gds/%.gds)
 LIB      := $(wildcard layout/lib/*.tcl) layout/build.tcl
-RUNS     := primitives bootswitch
+RUNS     := primitives bootswitch sampler
 
 # Cells whose guard rings make checks reads back
 RING_CELLS := ring_test bootswitch
