@@ -100,7 +100,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - high
      - A set trim dummy's charge follows the held voltage, which an FFT run at code zero never sees.
      - A set dummy is driven from the bottom-plate phase, and the ``fft`` bench runs at codes -15, 0 and +15 and prints the lowest SFDR.
-     - ``cells/sampler.spice`` drives each set dummy's gate from the bottom-plate phase through a NAND and an inverter, so the gate falls after the bottom-plate switch is off and stays at VSS in hold. The FFT bench at codes -15, 0 and +15 is not built yet (``eupsamplecells:bench:fft``, ``sampler:spec:sfdr``).
+     - ``cells/sampler.spice`` drives each set dummy's gate from the bottom-plate phase through a NAND and an inverter, so the gate falls after the bottom-plate switch is off and stays at VSS in hold. ``signoff run signoff/sampler.toml -j 2`` at commit 393f620 runs the FFT bench at codes -15, 0 and +15 on the schematic, and the lowest SFDR is 90.11 to 93.01 dB over the three corners. The row on the extracted sampler waits for the layout (``sampler:spec:sfdr``).
    * - S3
      - high
      - One side's trim can do nothing, or the range can fall below 7.5 mV at one corner, while ``residue_span`` and ``trimmed`` pass.

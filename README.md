@@ -6,7 +6,7 @@ eupsamplecells is a library of SKY130 layout primitives, written as Magic Tcl ge
 
 The primitives and their test cells are built and signed off. The primitives are the NMOS switch, the half-width dummy switch, the ABBA switch pair, the common-centroid MiM array, the guard ring and the current mirror, each with a test cell under `layout/cells/`. The static CMOS gates (inverter, NAND2 and NOR2) form the clock-phase chain of the bootstrapped switch, which `prim::phase_chain` draws for any block and `logic_test` holds alone. The single MiM capacitor has the test cell `mimcap_test`. The hand analysis in `doc/hand-analysis.md` sizes the sampler.
 
-The bootstrapped switch (`bootswitch`) has a schematic, a layout in its own n-well guard ring (`layout/cells/bootswitch.tcl`), the Ron bench, the device stress bench and the planted fault `bootcap_tenth`. Its datasheet is `doc/bootswitch.md`. Its run `signoff run signoff/bootswitch.toml` ends `SIGNOFF OPEN`, because the device stress row is not met at start-up (see the datasheet). The track-and-hold (`sampler`) has a schematic (`cells/sampler.spice`) with its clock generator, two bootstrapped switches, the hold capacitors, the bottom-plate and reset switches and the 4-bit trim, but no layout yet. Its pedestal bench with the trim calibration, its Ron bench and its FFT bench run on that schematic. None of the sampler's views (symbol, LEF, behavioural model, datasheet) exists. Every row, part and planted fault that is not met or not built is listed in `signoff/pending`.
+The bootstrapped switch (`bootswitch`) has a schematic, a layout in its own n-well guard ring (`layout/cells/bootswitch.tcl`), the Ron bench, the device stress bench and the planted fault `bootcap_tenth`. Its datasheet is `doc/bootswitch.md`. Its run `signoff run signoff/bootswitch.toml` ends `SIGNOFF OPEN`, because the device stress row is not met at start-up (see the datasheet). The track-and-hold (`sampler`) has a schematic (`cells/sampler.spice`) with its clock generator, two bootstrapped switches, the hold capacitors, the bottom-plate and reset switches and the 4-bit trim, but no layout yet. Its pedestal bench with the trim calibration, its Ron bench and its FFT bench run on that schematic, and its datasheet of the schematic is `doc/sampler.md`. None of the sampler's views (symbol, LEF, behavioural model, datasheet) exists. Every row, part and planted fault that is not met or not built is listed in `signoff/pending`.
 
 ## 2. Commands
 
@@ -31,7 +31,7 @@ The configuration `signoff/primitives.toml` holds the primitive test cells again
 
 The configuration `signoff/bootswitch.toml` holds the bootstrapped switch against the locked rows of `signoff/bootswitch.limits.toml` on its RC-extracted netlist, with the planted fault `bootcap_tenth`. The configuration `signoff/bootswitch_crossings.toml` adds three crossing corners (ss_m40, ff_125 at 1.62 V and sf_125 with the capacitor low) for runs of single benches by hand, and is never signed off.
 
-The configuration `signoff/sampler.toml` holds the sampler against the locked rows of `signoff/sampler.limits.toml` and the project's own row `trim_range`, with the planted faults `bootcap_tenth` and `trim_lsb_double`. Until the layout exists, each row is held to the schematic by its schematic item, so the run cannot end better than `SIGNOFF OPEN`, and `make test` does not run it yet. The configuration `signoff/sampler_crossings.toml` adds the crossing corners for runs by hand. The budget of the sign-off runs in CI is given in `doc/budget.md`.
+The configuration `signoff/sampler.toml` holds the sampler against the locked rows of `signoff/sampler.limits.toml` and the project's own row `trim_range`, with the planted faults `bootcap_tenth` and `trim_lsb_double`. Until the layout exists, each row is held to the schematic by its schematic item, so the run cannot end better than `SIGNOFF OPEN`, and `make test` runs it after the bootstrapped switch. The rows of the layout's planted faults and the extracted item of `trim_range` stand in `signoff/pending` as rows that begin with 'tool:' until the layout exists. The configuration `signoff/sampler_crossings.toml` adds the crossing corners for runs by hand. The budget of the sign-off runs in CI is given in `doc/budget.md`.
 
 Each run leaves its figures in `build/signoff/NAME/`, where NAME is the configuration's name. The table of rows is `spec/table.md`, every figure at every corner is in `spec/values.csv`, and `report.json` holds the verdict of each check. One bench can be run by itself while designing.
 

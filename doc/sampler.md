@@ -1,0 +1,74 @@
+# sampler: differential bottom-plate track-and-hold with 4-bit pedestal trim
+
+## 1. Description
+
+The sampler is a differential bottom-plate track-and-hold for a 10-bit converter at 50 MS/s. Each side samples its input onto a hold capacitor of eight MiM units of 8.35 x 8.35 um through a constant-VGS bootstrapped switch (`bootswitch`). The bottom plate of each hold capacitor is the held output, and a bottom-plate switch of 12 fingers of 1.5 um ties it to VCM in track. In hold the reset switches (2 fingers of 1.5 um) tie both top plates to VCM, so that each held output stands at VCM - a (Vin - VCM) plus its pedestal. A clock generator of static gates makes the track phase, the advanced bottom-plate phase and the hold phase from CLK. The bottom-plate switches open first, the bootstrapped switches next and the reset switches last.
+
+Each side carries a 4-bit trim of dummy switches of 8, 4, 2 and 1 units of 0.86 um at L = 0.15 um on its held node, drain and source both on that node and body at VSS. A set bit passes the bottom-plate phase to its dummy's gate, so that the dummy's gate falls after the bottom-plate switch is off and its channel charge lands on the held node. A cleared bit holds the gate at VSS. A signed trim code c sets TRIMN to c for c > 0 and TRIMP to -c for c < 0.
+
+The cell is a schematic only (`cells/sampler.spice`). Its layout is not drawn yet, so every figure below was measured on the schematic.
+
+## 2. Pins
+
+The cell has the pins below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.8 V |
+| VSS | supply | ground and substrate |
+| CLK | input | high in track, low in hold, 50 MHz |
+| INP, INN | analog | differential input around VCM, 1.0 Vpp differential at full scale |
+| VCM | analog | 0.9 V, common mode of the inputs and of the held outputs |
+| OUTP, OUTN | analog | held outputs, the bottom plates of the hold capacitors |
+| TRIMP3 to TRIMP0 | static input | trim word of the positive side, MSB first |
+| TRIMN3 to TRIMN0 | static input | trim word of the negative side, MSB first |
+
+## 3. Characteristics
+
+The figures below were made by `signoff run signoff/sampler.toml -j 2` at commit 393f620 on the schematic items of each row. Ron is read on the positive side by `benches/ron_sampler.sp` with the post `benches/ron.tcl`. SFDR is the lowest of the three FFT runs at signed codes -15, 0 and +15 (`benches/fft.sp` with `benches/fft.tcl`, 1.0 Vpp differential at 31/64 fs, 64 samples each read at the end of its hold phase). The trim figures come from the pedestal bench (`benches/pedestal.sp` with `benches/pedestal.tcl`).
+
+| Corner | Ron max (ohm) | SFDR at -15 / 0 / +15 (dB) | SFDR (dB) | Trim unit (mV) | residue_span (mV) | trim_range (mV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 62.03 | 93.01 / 93.56 / 93.20 | 93.01 | 0.7462 | 0.3741 | 11.1933 |
+| ss_125 (res high, cap low) | 93.77 | 91.42 / 92.92 / 91.06 | 91.06 | 0.8530 | 0.4284 | 12.7945 |
+| ff_m40 (res low, cap high) | 43.23 | 90.11 / 91.44 / 90.43 | 90.11 | 0.6734 | 0.3384 | 10.1000 |
+
+The limits are 200 ohm for Ron, at least 62 dB of SFDR, at most 0.5 mV of residue_span and the project's own bound of at least 7.5 mV of trim_range. Every row is met on the schematic at the three corners.
+
+## 4. Pedestal and trim calibration
+
+The pedestal bench walks all 31 signed codes in one transient, one hold phase each, with the trim pins changed during track. The level of each code is the differential held output at the end of hold less its value at the end of track. The chosen code is the one whose level lies nearest zero. A short run at that code with `alterparam` and `reset`, which keeps the run's mismatch, prints `trimmed`. The table below gives, from the same run as section 3, the pedestal at code zero (`untrimmed`), the chosen code, the trimmed pedestal and each side's pedestal at code zero.
+
+| Corner or sample | untrimmed (mV) | Chosen code | trimmed (mV) | residue_span (mV) | Positive side (mV) | Negative side (mV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 0.0003 | 0 | 1.0e-10 | 0.3741 | -8.5763 | -8.5760 |
+| ss_125 | 0.0004 | 0 | 1.1e-10 | 0.4284 | -9.8111 | -9.8115 |
+| ff_m40 | 0.0012 | 0 | 4.0e-10 | 0.3384 | -7.6682 | -7.6693 |
+| tt_27 sample 1 | 0.0033 | 0 | 0.0032 | 0.4053 | -8.5933 | -8.5967 |
+| tt_27 sample 2 | 0.1219 | 0 | 0.1234 | 0.4065 | -8.6732 | -8.5513 |
+| tt_27 sample 3 | 0.0459 | 0 | 0.0473 | 0.3946 | -8.6223 | -8.5764 |
+| tt_27 sample 4 | 0.0653 | 0 | 0.0649 | 0.3995 | -8.6144 | -8.5491 |
+| tt_27 sample 5 | 0.0898 | 0 | 0.0906 | 0.4986 | -8.5837 | -8.4939 |
+| tt_27 sample 6 | 0.0690 | 0 | 0.0694 | 0.4031 | -8.6070 | -8.5380 |
+| tt_27 sample 7 | 0.1199 | 0 | 0.1200 | 0.3895 | -8.6172 | -8.4973 |
+| tt_27 sample 8 | 0.2375 | 0 | 0.2373 | 0.4289 | -8.5043 | -8.7418 |
+
+The trimmed pedestal is at most 0.2373 mV over the eight samples (sample 8), against the limit of 0.5 mV. Every corner and sample takes code zero, because the differential pedestal at code zero is already smaller than half a trim unit. Note that the trimmed figure of the corners without mismatch lies near 1e-10 mV, which is listed under `as_printed` of the bench. The residue_span of sample 5 is 0.4986 mV, only 0.0014 mV under 0.5 mV. The residue_span row binds at the three corners only, but a sampler whose mismatch widens one gap a little more would then leave some pedestals untrimmable to 0.5 mV.
+
+The deck sets reltol 1e-5 and vntol 1e-7. `tclsh hand/pedestal_check.tcl tolerance` ran sample 8 at tt_27 with both tolerances ten times tighter, and `trimmed` moved from 0.2385 to 0.2374 mV, by 0.0011 mV against the 0.05 mV allowed. That run was made before the merge with the stress-sized bootstrapped switch, which is why its trimmed figure differs from the table above by 0.0012 mV.
+
+## 5. Hand comparisons
+
+The hand analysis (`make hand`, printed in the hand analysis of the sampler) takes the channel charge of each switch from an operating point. It gives a trim unit of 0.724, 0.836 and 0.651 mV at tt_27, ss_125 with low capacitance and ff_m40 with high capacitance, against 0.7462, 0.8530 and 0.6734 mV from the bench (3.0 %, 2.0 % and 3.3 % below it). It gives a pedestal per side of 8.48 mV at tt_27 against 8.58 mV from the bench (1.1 % below). The untrimmed spread of the eight samples is 0.1145 mV rms from the bench (the root mean square of the untrimmed column of section 4) against 0.106 mV rms by hand from the kit's mismatch coefficients with each switch's fingers drawn as one instance. The own test `pedestal_hand_corners` compares the hand trim unit and pedestal per side with the bench within 25 % at the three corners.
+
+## 6. Planted faults
+
+The run of section 3 plants two faults on the schematic items. `bootcap_tenth` (the bootstrap capacitor at a tenth) fails `spec:ron_max/schematic`, and `trim_lsb_double` (the LSB dummy of the positive side at twice its width) fails `spec:residue_span/schematic`. The own test `pedestal_disconnected_trim` runs the pedestal bench with the negative side's dummies held at VSS and gets a trim_range of 0.0003 mV, which fails the own row. The faults `gate_open`, `ring_gap` and `centroid_swap` are planted in the layout, which is not drawn yet.
+
+## 7. Run time
+
+The sampler's sign-off on its schematic took 9 min 18 s on two cores in the run of section 3 (spec 464 s, faults 94 s). `doc/budget.md` gives the seconds per clock period and the projection to the extracted netlist.
+
+## 8. Open items
+
+The layout, its DRC and LVS, the extraction and every row on the extracted netlist are open. The noise, supply current, stress, feedthrough and jitter benches are not built. The symbol, LEF, behavioural model and datasheet views do not exist. Each of these is a row of `signoff/pending`.
