@@ -23,15 +23,15 @@ XP3    CKD1  CK    VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 XN4    CKD   CKD1  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
 XP4    CKD   CKD1  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 
-* HOLDD = NOR(CK, CKD). The CKD device sits on the VDD side, so that its
-* channel does not follow HOLDD down at the start of track and drag CKD
-* below VSS.
+* HOLDD = NOR(CK, CKD). The CKD devices sit on the VDD side, so that their
+* channels do not follow HOLDD down at the start of track and drag CKD
+* below VSS. The middle node is shared, and XP5C ties it to VDD while CK
+* is high; left floating there, it was lifted above VDD by the rising CKD.
 XN5A   HOLDD CK    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2
 XN5B   HOLDD CKD   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2
-XP5B1  P5M1  CKD   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XP5A1  HOLDD CK    P5M1  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XP5B2  P5M2  CKD   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XP5A2  HOLDD CK    P5M2  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+XP5C   P5M   CKB   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+XP5B   P5M   CKD   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 m=2
+XP5A   HOLDD CK    P5M   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 m=2
 
 * Hold phases. PHT falls slowly, so that PHH and N1 have risen and the
 * cross-coupled pair holds N2 at VDD before PHT is down.

@@ -3,7 +3,8 @@
 * ============================================================================
 
 * A gate of several fingers is written per finger: parallel fingers as W per
-* finger with m, and each series pair with its own middle node, as drawn.
+* finger with m, and each series pair with its own middle node, as drawn,
+* except in the clamped NOR2, whose middle nodes are joined.
 .subckt logic_test CLK CK PU PD PHT PHH EN VDD VSS
 
 * Clock buffer
@@ -18,13 +19,13 @@ XP3    CKD1  CK    VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 XN4    CKD   CKD1  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.35
 XP4    CKD   CKD1  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.35
 
-* HOLDD = NOR(CK, CKD), CKD on the VDD side
+* HOLDD = NOR(CK, CKD), CKD on the VDD side, the shared middle node tied
+* to VDD by XP5C while CK is high
 XN5A   HOLDD CK    VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2
 XN5B   HOLDD CKD   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2
-XP5B1  P5M1  CKD   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XP5A1  HOLDD CK    P5M1  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XP5B2  P5M2  CKD   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
-XP5A2  HOLDD CK    P5M2  VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+XP5C   P5M   CKB   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
+XP5B   P5M   CKD   VDD   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 m=2
+XP5A   HOLDD CK    P5M   VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 m=2
 
 * Hold phases, PHT falling slowly
 XN6    PHT   HOLDD VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15

@@ -27,7 +27,14 @@ proc prim::gate_sizes {p} {
             error "gate: nfingers must lie between 1 and fingers $nf (got $nfn)"
         }
     }
-    set sizes [dict create kind $kind fingers $nf]
+    set clamp [whole gate clamp [dict get $p clamp]]
+    if {$clamp ni {0 1}} {
+        error "gate: clamp must be 0 or 1 (got $clamp)"
+    }
+    if {$clamp && $kind ne "nor2"} {
+        error "gate: clamp is for a nor2 only, not a $kind"
+    }
+    set sizes [dict create kind $kind fingers $nf clamp $clamp]
     foreach side {n p} device {NMOS PMOS} count [list $nfn $nf] {
         set W [number gate w$side [dict get $p w$side]]
         set L [number gate l$side [dict get $p l$side]]
@@ -117,11 +124,14 @@ proc prim::gate_column {type cx y1 y2 m1 m2} {
 #   abut into a row. Each input and output port is a metal 1 landing for one
 #   via 1. An inverter of fewer NMOS than PMOS fingers holds the first
 #   fingers in its NMOS strip, and the others start at a poly strap between
-#   the strips. Returns the port boxes, the width and the height.
+#   the strips. A clamped NOR2 adds a PMOS finger of input C at the left
+#   end, between VDD and the series middle nodes, which are joined on li
+#   above the PMOS strip; C enters over the PMOS at the left edge, left of
+#   A. Returns the port boxes, the width and the height.
 proc prim::gate {args} {
     variable gate_rail
     set p [options gate {kind inv wn 0.42 wp 0.84 ln 0.15 lp 0.15 fingers 1
-        nfingers {} nrow {} prow {}} $args]
+        nfingers {} nrow {} prow {} clamp 0} $args]
     set sizes [gate_sizes $p]
     set kind [dict get $sizes kind]
     set nf   [dict get $sizes fingers]
@@ -130,6 +140,7 @@ proc prim::gate {args} {
     set wp   [dict get $sizes p finger]
     set ln   [dict get $sizes n length]
     set lp   [dict get $sizes p length]
+    set clamp [dict get $sizes clamp]
 
     # Rule values
     set lic   [kit::rule licon_size]
@@ -140,6 +151,8 @@ proc prim::gate {args} {
     set pe    [kit::rule licon_poly_encl_end]
     set ps    [kit::rule poly_space]
     set ec    [kit::rule poly_endcap]
+    set li_end   [kit::rule li_licon_encl_end]
+    set li_space [kit::rule li_space]
     set via   [kit::rule via1_size]
     set vend  [kit::rule via1_metal_end]
     set tw    [tap::width]
@@ -166,14 +179,25 @@ proc prim::gate {args} {
             (limit %.1f um)" $reach [kit::rule tap_distance_max]]
     }
 
-    # Columns: input landing, strip, and for two inputs the B landing
+    # Columns: the C landing of a clamp, the A landing, strip, and for two
+    # inputs the B landing
     set sx    [paint::snap [expr {max($m1s / 2.0, $ps / 2.0 + $pe - ($via - $lic) / 2.0)}]]
-    set dl    [expr {$sx + $via + $m1s - ($lend - $m1enc)}]
+    set ax    [expr {$sx + $clamp * ($via + $m1s)}]
+    set dl    [expr {$ax + $via + $m1s - ($lend - $m1enc)}]
+    set L     [expr {max($ln, $lp)}]
     set inputs [gate_inputs $kind $nf]
-    set strip [finger_plan $dl [expr {max($ln, $lp)}] [llength $inputs]]
+    if {$clamp} {
+        set inputs [concat C $inputs]
+    }
+    set strip [finger_plan $dl $L [llength $inputs]]
     set nstrip $strip
-    if {$nfn < $nf} {
-        set nstrip [finger_plan $dl [expr {max($ln, $lp)}] $nfn]
+    set nx $dl
+    if {$clamp} {
+        lassign [dict get $strip gates] first second
+        set nx [expr {$dl + $second - $first}]
+        set nstrip [finger_plan $nx $L [expr {[llength $inputs] - 1}]]
+    } elseif {$nfn < $nf} {
+        set nstrip [finger_plan $dl $L $nfn]
     }
     set dr    [expr {$dl + [dict get $strip xtot]}]
     if {$kind eq "inv"} {
@@ -184,7 +208,7 @@ proc prim::gate {args} {
     }
 
     # Strips and well
-    paint::rect ndiff $dl $nbot [expr {$dl + [dict get $nstrip xtot]}] $ntop
+    paint::rect ndiff $nx $nbot [expr {$nx + [dict get $nstrip xtot]}] $ntop
     paint::rect pdiff $dl $pbot $dr $ptop
     paint::rect nwell 0 $well $width $H
 
@@ -197,6 +221,9 @@ proc prim::gate {args} {
     set networks [dict get {inv {parallel parallel} nand2 {series parallel}
         nor2 {parallel series}} $kind]
     set yx {}
+    set mids {}
+    set strap_bot [expr {$ptop - $lend + $li_end + $li_space}]
+    set strap_top [expr {$strap_bot + [kit::rule li_width]}]
     foreach side {n p} network $networks plan [list $nstrip $strip] {
         if {$side eq "n"} {
             set rail_m1 [list 0 $ntop]
@@ -208,14 +235,28 @@ proc prim::gate {args} {
             lassign [list pdc $pbot $ptop] type y1 y2
         }
         set cuts [dict get $plan cuts]
-        foreach cx $cuts role [gate_roles $network [llength $cuts]] {
+        set roles [gate_roles $network [llength $cuts]]
+        if {$clamp && $side eq "p"} {
+            set roles [concat mid [gate_roles $network [expr {[llength $cuts] - 1}]]]
+        }
+        foreach cx $cuts role $roles {
             if {$role eq "rail"} {
                 gate_column $type $cx $y1 $y2 {*}$rail_m1
             } elseif {$role eq "Y"} {
                 set box [gate_column $type $cx $y1 $y2 {*}$out_m1]
                 lappend yx [lindex $box 0] [lindex $box 2]
+            } elseif {$clamp} {
+                set cy1 [expr {$y1 + $lend}]
+                paint::rect $type $cx $cy1 [expr {$cx + $lic}] [expr {$y2 - $lend}]
+                paint::rect li $cx [expr {$cy1 - $li_end}] [expr {$cx + $lic}] $strap_top
+                lappend mids $cx
             }
         }
+    }
+
+    # Middle nodes of a clamp joined on li over the PMOS strip
+    if {[llength $mids]} {
+        paint::rect li [lindex $mids 0] $strap_bot [expr {[lindex $mids end] + $lic}] $strap_top
     }
     set yx1 [tcl::mathfunc::min {*}$yx]
     set yx2 [tcl::mathfunc::max {*}$yx]
@@ -232,14 +273,18 @@ proc prim::gate {args} {
     set bbar2 [expr {$bpc + $lic + $pe}]
     set strap [expr {$mid - [kit::rule poly_width] / 2.0}]
     set ends [dict create A [list $abar1 [expr {$ptop + $ec}]] \
-                          B [list [expr {$nbot - $ec}] $bbar2]]
-    set span [dict create A {} B {}]
+                          B [list [expr {$nbot - $ec}] $bbar2] \
+                          C [list [expr {$pbot - $ec}] $bbar2]]
+    set span [dict create A {} B {} C {}]
     set gates [dict get $strip gates]
-    set drawn [llength [dict get $nstrip gates]]
+    set drawn [expr {[llength [dict get $nstrip gates]] + $clamp}]
     set k 0
     foreach g $gates input $inputs {
         lassign [dict get $ends $input] y1 y2
-        if {$k < $drawn} {
+        if {$input eq "C"} {
+            paint::rect poly $g $y1 [expr {$g + $lp}] $y2
+            dict lappend span C $g [expr {$g + $lp}]
+        } elseif {$k < $drawn} {
             paint::rect poly $g $y1 [expr {$g + $ln}] $mid
             paint::rect poly $g $mid [expr {$g + $lp}] $y2
             dict lappend span $input $g [expr {$g + $ln}] [expr {$g + $lp}]
@@ -254,11 +299,20 @@ proc prim::gate {args} {
     }
 
     # Input A: bar under the NMOS, contact and landing at the left edge
-    set pcx [expr {$sx + ($via - $lic) / 2.0}]
+    set pcx [expr {$ax + ($via - $lic) / 2.0}]
     paint::rect poly [expr {$pcx - $pe}] $abar1 [tcl::mathfunc::max {*}[dict get $span A]] $abar2
     poly_contact $pcx $apc [expr {$pcx + $lic}] [expr {$apc + $lic}]
-    paint::rect m1 $sx [expr {$apc - $m1end}] [expr {$sx + $via}] $ntop
-    dict set ports A [list $sx [expr {$ntop - $via - 2 * $vend}] [expr {$sx + $via}] $ntop]
+    paint::rect m1 $ax [expr {$apc - $m1end}] [expr {$ax + $via}] $ntop
+    dict set ports A [list $ax [expr {$ntop - $via - 2 * $vend}] [expr {$ax + $via}] $ntop]
+
+    # Clamp input C: bar over the PMOS, contact and landing at the left edge
+    if {$clamp} {
+        set pcx [expr {$sx + ($via - $lic) / 2.0}]
+        paint::rect poly [expr {$pcx - $pe}] $bbar1 [tcl::mathfunc::max {*}[dict get $span C]] $bbar2
+        poly_contact $pcx $bpc [expr {$pcx + $lic}] [expr {$bpc + $lic}]
+        paint::rect m1 $sx $pbot [expr {$sx + $via}] [expr {$bpc + $lic + $m1end}]
+        dict set ports C [list $sx $pbot [expr {$sx + $via}] [expr {$pbot + $via + 2 * $vend}]]
+    }
 
     # Input B: bar over the PMOS, contact and landing at the right edge
     if {$kind ne "inv"} {
@@ -278,7 +332,7 @@ proc prim::gate {args} {
     paint::rect m1 {*}[dict get $ports VSS]
     paint::rect m1 {*}[dict get $ports VDD]
 
-    foreach name {A B Y VDD VSS} {
+    foreach name {A B C Y VDD VSS} {
         if {[dict exists $ports $name]} {
             paint::port $name m1 {*}[dict get $ports $name]
         }

@@ -4,13 +4,14 @@
 
 namespace eval prim {
     # Gates in row order: kind, Wn, Wp, Ln, Lp, fingers, NMOS fingers,
-    # inputs A and B, output. A takes the PMOS next to VDD in a NOR2.
+    # inputs A, B and the clamp input C, output. A takes the PMOS next to
+    # VDD in a NOR2; a NOR2 given C is clamped.
     variable phase_gates {
         {inv   0.42 0.84 0.15 0.15 1 1 {CLK}    CKB}
         {inv   0.84 1.68 0.15 0.15 1 1 {CKB}    CK}
         {inv   0.42 0.84 0.15 0.35 1 1 {CK}     CKD1}
         {inv   0.42 0.84 0.35 0.35 1 1 {CKD1}   CKD}
-        {nor2  0.84 3.36 0.15 0.15 2 2 {CKD CK} HOLDD}
+        {nor2  0.84 3.36 0.15 0.15 2 2 {CKD CK CKB} HOLDD}
         {inv   0.42 6.0  0.15 0.15 3 1 {HOLDD}  PHT}
         {inv   3.0  6.0  0.15 0.15 3 3 {PHT}    PHH}
         {inv   0.84 0.84 0.15 0.15 1 1 {PHH}    EN}
@@ -109,14 +110,15 @@ proc prim::phase_chain {} {
     foreach gate $phase_gates {
         lassign $gate kind wn wp ln lp nf nfn inputs output
         set nets [dict create Y $output]
-        foreach port {A B} net $inputs {
+        foreach port {A B C} net $inputs {
             if {$net ne ""} {
                 dict set nets $port $net
             }
         }
-        set gate_ports [paint::placed $x 0 {A "" B "" Y "" VDD "" VSS ""} [list prim::gate \
+        set clamp [dict exists $nets C]
+        set gate_ports [paint::placed $x 0 {A "" B "" C "" Y "" VDD "" VSS ""} [list prim::gate \
             -kind $kind -wn $wn -wp $wp -ln $ln -lp $lp -fingers $nf -nfingers $nfn \
-            -nrow $nrow -prow $prow]]
+            -nrow $nrow -prow $prow -clamp $clamp]]
         dict for {port net} $nets {
             set box [paint::shift [dict get $gate_ports $port] $x 0]
             dict lappend landings $net $box

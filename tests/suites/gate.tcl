@@ -24,14 +24,17 @@ foreach {cell pattern} {
     gate_nfingers_nand2    {gate: nfingers differs from fingers in a nand2, which only an inverter allows}
     gate_nfingers_above    {gate: nfingers must lie between 1 and fingers 1 \(got 2\)}
     gate_nfingers_text     {gate: nfingers 'one' is not a whole number}
+    gate_clamp_nand2       {gate: clamp is for a nor2 only, not a nand2}
+    gate_clamp_two         {gate: clamp must be 0 or 1 \(got 2\)}
+    gate_clamp_text        {gate: clamp 'yes' is not a whole number}
 } {
     case $cell [list build_fails $cell $pattern]
 }
 
 # At the kit minimum, with fewer NMOS than PMOS fingers, exactly at the tap
-# distance and abutted in a row, the cells build clean
+# distance, abutted in a row and as a clamped NOR2, the cells build clean
 foreach cell {gate_inv_minimum gate_nand2_minimum gate_nor2_minimum gate_inv_split
-              gate_tap_limit gate_row} {
+              gate_tap_limit gate_row gate_nor2_clamp} {
     case $cell [list build_clean $cell]
 }
 
