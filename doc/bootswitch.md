@@ -71,7 +71,7 @@ The table below gives the comparison with the Ron bench at tt_27, made by `tclsh
 
 Both limits of the comparison are 25 %. The sizing of the hand analysis in `doc/hand-analysis.md` allowed 10 fF for Cfix and aimed at VGS of at least 0.9 VDD. The extracted Cfix is about five times that allowance, so VGS is 1.39 to 1.52 V at the sign-off corners against the aim of 1.62 V. The Ron row is met with 35 % margin at ss_125, so the bootstrap capacitor was not enlarged.
 
-The hand analysis also gives two figures that the device stress bench compares. The first-edge split of the booster nodes is 1.668 V at tt_27. The protection device's peak drain-source voltage is 1.297 V, with the discharge node lifted in subthreshold through a track phase to 1.477 V. On the schematic the stress bench measures 1.625 V (+2.7 %) and 1.321 V (-1.8 %), from case `stress_hand_split_tt` and `stress_hand_protection_tt` of `tclsh tests/run.tcl stress`. On the extracted layout at tt_27 it measures 1.360 V and 1.044 V, which lie 23 % and 24 % below the hand figures.
+The hand analysis also gives two figures that the device stress bench compares. The first-edge split of the booster nodes is 1.668 V at tt_27. The protection device's peak drain-source voltage is 1.297 V, with the discharge node lifted in subthreshold through a track phase to 1.477 V. On the schematic the stress bench measures 1.638 V (+1.9 %) and 1.315 V (-1.3 %), from case `stress_hand_split_tt` and `stress_hand_protection_tt` of `tclsh tests/run.tcl` at commit ef9516c. On the extracted layout at tt_27 it measures 1.379 V and 1.042 V in the sign-off run at the same commit, and the hand figures lie 21 % and 24 % above them.
 
 ## 6. Planted fault
 
@@ -91,23 +91,50 @@ The same fault under the stress sizes of the phase chain and booster (commit 7b5
 
 The stress bench (`benches/stress.tcl`) reads the extracted netlist, lists every kit MOS and MiM instance with its terminals, and runs three transients. The first runs two periods at 1.15 V, two at 0.65 V and then a full-scale sine at 24 MHz, with the output loaded as in the sampler (1 pF tied to VCM in hold). The second ramps VDD over 100 ns with CLK following it from empty capacitors. The third starts CLK 20 ns after VDD is up. In both start-up runs the input and VCM are applied only after VDD is up. Every time point from t = 0 is judged. The well junctions are read from the layout by the bench's own Magic step (`benches/stress_wells.tcl`).
 
-The figures below were made by `signoff run signoff/bootswitch.toml -j 2` at commit 78b912e (sign-off corners) and by `signoff sim signoff/bootswitch_crossings.toml stress --corner CORNER` at commit 7b5a586 (crossing corners). The limits are 1.98 V across any terminal pair and 0.5 V of forward bias at any junction.
+The figures below were made by `signoff run signoff/bootswitch.toml -j 2` (sign-off corners) and by `signoff sim signoff/bootswitch_crossings.toml stress --corner CORNER` (crossing corners), both at commit ef9516c. The limits are 1.98 V across any terminal pair and 0.5 V of forward bias at any junction.
 
 | Corner | vpair_max (V) | Where | forward_max (V) | Where |
 |---|---|---|---|---|
-| tt_27 | 1.9798 | HOLDD NOR stack PMOS, drain to source, 1.06 ns into the first run | 0.5964 | charging device XM3, body to drain (CTOP), 53.3 ns into the supply ramp |
-| ss_125 | 1.9463 | HOLDD NOR stack PMOS, drain to gate, 140.4 ns after CLK starts late | 0.5277 | precharge device XQ3, body to source (CTOP), 121.1 ns after CLK starts late |
-| ff_m40 | 2.0029 | HOLDD NOR stack PMOS, drain to source, 0.94 ns into the first run | 0.6113 | charging device XM3, body to drain (CTOP), 54.1 ns into the supply ramp |
-| ss_m40 | 2.0000 | HOLDD NOR stack PMOS, drain to source, 130.1 ns into the first run | 0.6397 | charging device XM3, body to drain (CTOP), 58.6 ns into the supply ramp |
-| ff_125, VDD = 1.62 V | 1.7610 | HOLDD NOR stack PMOS, gate to body, 140.4 ns after CLK starts late | 0.5101 | charging device XM3, body to drain (CTOP), 52.6 ns into the supply ramp |
-| sf_125 (res high, cap low) | 1.9505 | HOLDD NOR stack PMOS, gate to source, 140.4 ns after CLK starts late | 0.4717 | charging device XM3, body to drain (CTOP), 52.1 ns into the supply ramp |
+| tt_27 | 1.9389 | HOLDD NOR CKD device XP5B, gate to body (CKD below VSS), 140.4 ns into the late-clock run | 0.5993 | charging device XM3, body to drain (CTOP), 53.7 ns into the supply ramp |
+| ss_125 | 1.9256 | HOLDD NOR CKD device XP5B, gate to body, 140.5 ns into the late-clock run | 0.5257 | precharge device XQ3, body to source (CTOP), 121.2 ns into the late-clock run |
+| ff_m40 | 1.9410 | HOLDD NOR CKD device XP5B, gate to body, 140.4 ns into the late-clock run | 0.6144 | charging device XM3, body to drain (CTOP), 54.6 ns into the supply ramp |
+| ss_m40 | 1.9512 | CKD pull-down XN4, gate to body (CKD1 above VDD), 120.3 ns into the late-clock run | 0.6441 | charging device XM3, body to drain (CTOP), 59.2 ns into the supply ramp |
+| ff_125, VDD = 1.62 V | 1.7395 | HOLDD NOR CKD device XP5B, gate to body, 140.4 ns into the late-clock run | 0.5063 | charging device XM3, body to drain (CTOP), 52.8 ns into the supply ramp |
+| sf_125 (res high, cap low) | 1.9301 | HOLDD NOR CKD device XP5B, gate to body, 140.4 ns into the late-clock run | 0.4706 | charging device XM3, body to drain (CTOP), 52.5 ns into the supply ramp |
 
-No well junction is forward-biased at any corner. The booster first-edge split is 1.360, 1.360 and 1.392 V and the protection device's peak drain-source voltage is 1.044, 0.968 and 1.096 V at tt_27, ss_125 and ff_m40.
+No well junction is forward-biased at any corner. The booster first-edge split is 1.379, 1.370 and 1.392 V and the protection device's peak drain-source voltage is 1.042, 0.967 and 1.095 V at tt_27, ss_125 and ff_m40. The same run gave Ron of 92.2, 129.0 and 70.3 ohm at these corners, so the change of section 7.1 leaves the figures of section 4 as they were.
 
-The forward bias is set at start-up. While VDD is below about 0.9 V the phase chain does not switch, the bootstrap capacitor's bottom plate floats up with its top plate, and the precharge device holds the top plate about 0.4 V below VDD. Once the chain starts, the pull-down drops the bottom plate to VSS and the top plate follows it down by about 0.25 V, so the n+ of CTOP in the VDD p-well of the charging and precharge devices is forward-biased by 0.47 to 0.64 V. Three attempts on the schematic were recorded. A cross-coupled device three times as wide with the NOR stack reordered took the first edge from 0.80 to 0.36 V but left 0.68 V in the supply ramp. Precharge devices four times as large (XQ1 and XQ2 8 fingers, XQ3 16) with a narrower hold-phase inverter gave 0.589 V at tt_27, which is the design drawn. A pull-down of one finger gave 0.549 V but dragged the bottom plate below VSS at the start of track (2.19 V across XM4), so it was rejected. A wider precharge device (XQ3 32 fingers) and a supply ramp of 1 us each moved the figure by less than 0.05 V. A fix needs a change of the circuit beyond sizes (for example holding the bottom plate at VSS while the chain is dead), which was not tried.
+### 7.1 Terminal pairs
 
-The pair figure is set by the internal node of the HOLDD NOR's PMOS stack, which is pushed above VDD at the first clock edges and in the main run's first edge from the operating point.
+Up to commit 7b5a586 the pair figure was set by the middle node of the HOLDD NOR's PMOS stacks (1.9798 V at tt_27 and 2.0029 V at ff_m40 on the extracted layout). At the start of track CK rises first and turns the output-side devices (gate CK) off while the CKD devices still hold the middle node at VDD. When CKD rises a delay later, the CKD devices turn off with the node isolated, and their channel charge and gate overlap lift it above VDD while HOLDD is at VSS. On the schematic the node reached 2.07 V at tt_27 (`signoff sim signoff/bootswitch.toml stress --corner tt_27 --schematic` at commit 3935f4c).
+
+The HOLDD gate is now a clamped NOR2. Its two stacks share one middle node (P5M), and a fifth PMOS finger (XP5C, 1.68 um) joins P5M to VDD with its gate on CKB, which is low while CK is high. CKB rises before CK falls at the start of hold, so XP5C is off before the output-side devices conduct, and the gate keeps its logic. In hold the pull-up is the two CKD fingers in series with the two CK fingers, as before. The layout generator draws the clamp finger at the left end of the PMOS strip, contacts the middle columns and joins them on li above the strip.
+
+On the schematic the pair figure is now 1.9766, 1.9716 and 1.9855 V at tt_27, ss_125 and ff_m40 (`signoff sim signoff/bootswitch.toml stress --corner CORNER --schematic` at commit ef9516c). It is set by nodes of the chain that overshoot a rail at an edge, namely CKD below VSS as CKD1 falls, CKD1 above VDD, and END above VDD at ff_m40. These nodes carry their wiring capacitance on the extracted layout, where the largest pair is 1.9256 to 1.9410 V at the sign-off corners, so the pair limit is met there with at least 39 mV of margin. The phase margins of `logic_test` stay positive, at 69, 75 and 63 ps (PD before PHH), 380, 473 and 312 ps (PU after EN) and 620, 777 and 499 ps (PU before PHH) at tt_27, ss_125 and ff_m40 (`signoff sim signoff/primitives.toml logic_phase` at commit ef9516c).
+
+### 7.2 Start-up forward bias
+
+The bench still fails on forward bias, which is set at start-up. While VDD is below about 0.9 V the phase chain does not switch, the bootstrap capacitor's bottom plate floats up with its top plate, and the precharge device holds the top plate about 0.4 V below VDD. Once the chain starts, the pull-down drops the bottom plate to VSS and the top plate follows it down, so the n+ of CTOP in the VDD p-well of the charging and precharge devices is forward-biased.
+
+The bench reports only the worst junction. The waveforms of the sign-off run at commit ef9516c, read junction by junction, show that four nodes pass 0.5 V in the supply ramp, as the table below gives. CBOTTOM is the p-well of the input device, whose source IN is still at 0 V while the plate floats. N1 and N2 are precharged only to VDD - VTH and are dragged down when PHH and PHT first fall.
+
+| Node and junction | tt_27 (V) | ss_125 (V) | ff_m40 (V) | ss_m40 (V) |
+|---|---|---|---|---|
+| VDD p-well to CTOP (XM3, XQ3) | 0.599 | 0.526 | 0.614 | 0.644 |
+| CBOTTOM p-well to IN (XM9) | 0.597 | 0.448 | 0.596 | 0.635 |
+| VDD p-well to N1 (XQ1, XM1) | 0.551 | 0.499 | 0.579 | 0.619 |
+| VDD p-well to N2 (XQ2, XM2) | 0.543 | 0.466 | 0.598 | 0.611 |
+
+Three earlier attempts on the schematic changed sizes only. A cross-coupled device three times as wide with the NOR stack reordered took the first edge from 0.80 to 0.36 V but left 0.68 V in the supply ramp. Precharge devices four times as large (XQ1 and XQ2 8 fingers, XQ3 16) with a narrower hold-phase inverter gave 0.589 V at tt_27, which is the design drawn. A pull-down of one finger gave 0.549 V but dragged the bottom plate below VSS at the start of track (2.19 V across XM4), so it was rejected. A wider precharge device (XQ3 32 fingers) and a supply ramp of 1 us each moved the figure by less than 0.05 V.
+
+A fourth attempt tried three changes of the circuit on the schematic at tt_27, none of which is drawn. Each was a patched copy of the schematic of commit 3935f4c (the first and third with an earlier form of the HOLDD clamp, which does not touch the start-up), run by `tclsh benches/stress.tcl -netlist COPY -header HEADER -dir DIR -wells schematic` with the model header that `signoff sim` writes for tt_27.
+
+1. A second pull-down on CBOTTOM (1 or 3 fingers) with its gate on HOLDD or on PHH, which are high in hold and fall before EN at the start of track, left the figure at 0.590 V. While the chain is dead these nodes float at 0.6 to 0.85 VDD, so the device stays in subthreshold, and in the first live track phase they are low by design while the bottom plate floats with the top plate.
+2. A PMOS from VDD to CTOP with its gate on GATE (1.25 um x 4, in the CTOP n-well) holds CTOP near VDD while GATE is low and is off in track. The bottom plate then floats higher, so the input device's p-well is forward-biased over IN by 0.631 V, and CTOP's own figure fell only to 0.568 V.
+3. A start-up detector (an NMOS from VDD to a node S with its gate on N1, an inverter from S, and a pull-down on CBOTTOM from the inverter) left the figure at 0.590 V. While the chain is dead, N1 sits about 0.1 V below VDD and S follows it up in subthreshold to about 0.8 VDD, so the pull-down never turns on.
+
+A fix must hold the bottom plate at VSS from about 0.5 V of VDD until the booster has run one hold phase, and must keep N1 and N2 from being dragged more than 0.5 V below VDD at the first edges of PHH and PHT. Such a change (for example a power-on latch with a keeper on its node, which a booster node sets) was not drawn or simulated.
 
 ## 8. Open items
 
-The device stress row is not met, for the reasons of section 7, so the sign-off run ends `SIGNOFF OPEN` with that row pending. The whole sign-off run of the cell takes 7 min 46 s on two cores (DRC, LVS and extraction 5 s, Ron bench 107 s, stress bench 290 s, planted fault 114 s), which is more than the 5 minutes aimed at. `qin` has no limit yet and is larger than the 0.17 to 0.3 pC that the plan expects.
+The device stress row is not met, for the reasons of section 7, so the sign-off run ends `SIGNOFF OPEN` with that row pending. The whole sign-off run of the cell took 7 min 46 s on two cores at commit 78b912e (DRC, LVS and extraction 5 s, Ron bench 107 s, stress bench 290 s, planted fault 114 s), which is more than the 5 minutes aimed at. At commit ef9516c, on a machine shared with other runs, the benches took 532 s and the planted fault 231 s. `qin` has no limit yet and is larger than the 0.17 to 0.3 pC that the plan expects.
