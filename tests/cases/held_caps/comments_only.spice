@@ -1,0 +1,3 @@
+* sampler, extracted by Magic
+
+* nothing was written

@@ -28,6 +28,7 @@ The table below counts the simulated clock periods of one run of `signoff/sample
 | `ron` | built | 3 | 22.5 | 67.5 |
 | `pedestal` | built | 11 (3 corners, 8 samples) | 36 | 396 |
 | `fft` | built | 3 | 198 | 594 |
+| `held_caps` | built | 3 | none (`.ac`) | 0 |
 | `noise` | not built | 3 | none (`.noise`) | 0 |
 | `supply` | not built | 3 | 10 | 30 |
 | `stress` | not built | 3 | 40 | 120 |
@@ -36,7 +37,7 @@ The table below counts the simulated clock periods of one run of `signoff/sample
 | fault `bootcap_tenth` (row `ron_max`) | built | 3 | 22.5 | 67.5 |
 | fault `trim_lsb_double` (row `residue_span`) | built | 3 | 36 | 108 |
 | faults `gate_open`, `ring_gap`, `centroid_swap` | not built | none (LVS and own checks) | | 0 |
-| Total | | 38 | | 1611 |
+| Total | | 41 | | 1611 |
 
 ## 4. Projected time
 

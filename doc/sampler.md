@@ -61,14 +61,28 @@ The deck sets reltol 1e-5 and vntol 1e-7. `tclsh hand/pedestal_check.tcl toleran
 
 The hand analysis (`make hand`, printed in the hand analysis of the sampler) takes the channel charge of each switch from an operating point. It gives a trim unit of 0.724, 0.836 and 0.651 mV at tt_27, ss_125 with low capacitance and ff_m40 with high capacitance, against 0.7462, 0.8530 and 0.6734 mV from the bench (3.0 %, 2.0 % and 3.3 % below it). It gives a pedestal per side of 8.48 mV at tt_27 against 8.58 mV from the bench (1.1 % below). The untrimmed spread of the eight samples is 0.1145 mV rms from the bench (the root mean square of the untrimmed column of section 4) against 0.106 mV rms by hand from the kit's mismatch coefficients with each switch's fingers drawn as one instance. The own test `pedestal_hand_corners` compares the hand trim unit and pedestal per side with the bench within 25 % at the three corners.
 
-## 6. Planted faults
+## 6. Held node capacitance
+
+The project's own row `held_mismatch` holds the parasitic capacitance of the two held nodes within 1 % of each other (the difference over the mean), because a difference between the sides turns into a differential gain error and moves the pedestal of one side against the other. The command bench `benches/held_caps.tcl` measures it at every corner. It biases the sampler as in hold (CLK low, the inputs, VCM and both held nodes at 0.9 V, every trim bit cleared) with a source on each held node and on each top plate, and runs an AC analysis at 1 MHz with every port at AC ground. The held node of each side is driven in turn. The current of its source gives the whole capacitance of the node, and the current of the top plate's source gives the capacitance between the plates. Their difference is the held node's extra capacitance (`held_p`, `held_n`), which holds the bottom plate's parasitic, the wiring, and the junction and overlap capacitance of the bottom-plate switch and the trim dummies. The bench also prints the capacitance between the plates (`plates_p`, `plates_n`) and the sum of the extraction capacitors from each held net to other nets (`wire_p`, `wire_n`). It fails when the netlist is empty, when a line cannot be read, or when a held node, its top plate or the MiM capacitor between them is missing.
+
+The figures below were made by `signoff sim signoff/sampler.toml held_caps --schematic` on the schematic item. The schematic has no wiring and no plate parasitic, so both sides are equal and the row is met with 0 %.
+
+| Corner | Between the plates (fF) | Held node extra (fF) | held_mismatch (%) |
+|---|---|---|---|
+| tt_27 | 1156.0 | 18.692 | 0 |
+| ss_125 (res high, cap low) | 1006.0 | 19.492 | 0 |
+| ff_m40 (res low, cap high) | 1317.9 | 17.247 | 0 |
+
+The hand check `tclsh hand/hold_check.tcl` runs the bench on the extracted netlist at the three corners. It compares the capacitance between the plates of each side with the hand value from the kit's area and perimeter terms (within 5 %), and the extra capacitance of each held node with the hand analysis's Cextra less the 50 fF bench load, which the extracted netlist does not carry (within 25 %). Every comparison prints both values and the difference. On the schematic the plates agree exactly, and the own test `hold_schematic_devices` finds 18.692 fF of switch and dummy capacitance at tt_27 against 18.030 fF by hand (3.7 % above). The check has not been run on a layout of this branch, because the sampler has no layout here yet.
+
+## 7. Planted faults
 
 The run of section 3 plants two faults on the schematic items. `bootcap_tenth` (the bootstrap capacitor at a tenth) fails `spec:ron_max/schematic`, and `trim_lsb_double` (the LSB dummy of the positive side at twice its width) fails `spec:residue_span/schematic`. The own test `pedestal_disconnected_trim` runs the pedestal bench with the negative side's dummies held at VSS and gets a trim_range of 0.0003 mV, which fails the own row. The faults `gate_open`, `ring_gap` and `centroid_swap` are planted in the layout, which is not drawn yet.
 
-## 7. Run time
+## 8. Run time
 
 The sampler's sign-off on its schematic took 9 min 18 s on two cores in the run of section 3 (spec 464 s, faults 94 s). `doc/budget.md` gives the seconds per clock period and the projection to the extracted netlist.
 
-## 8. Open items
+## 9. Open items
 
-The layout, its DRC and LVS, the extraction and every row on the extracted netlist are open. The noise, supply current, stress, feedthrough and jitter benches are not built. The symbol, LEF, behavioural model and datasheet views do not exist. Each of these is a row of `signoff/pending`.
+The layout, its DRC and LVS, the extraction and every row on the extracted netlist are open. The hand comparisons of `hand/hold_check.tcl` wait for the extracted netlist. The noise, supply current, stress, feedthrough and jitter benches are not built. The symbol, LEF, behavioural model and datasheet views do not exist. Each of these is a row of `signoff/pending`.
