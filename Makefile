@@ -16,7 +16,10 @@ LIB      := $(wildcard layout/lib/*.tcl) layout/build.tcl
 RUNS     := primitives bootswitch
 
 # Cells whose guard rings make checks reads back
-RING_CELLS := ring_test bootswitch
+RING_CELLS := ring_test bootswitch sampler
+
+# Plate nets of each side of the sampler's hold capacitor array
+SAMPLER_NETS := P TOPP OUTP N TOPN OUTN D VSS VSS
 
 # Every sign-off run needs its configuration
 UNKNOWN_RUNS := $(strip $(foreach run,$(RUNS),$(if $(wildcard signoff/$(run).toml),,$(run))))
@@ -38,6 +41,9 @@ build/gds/%.gds: layout/cells/%.tcl $(LIB)
 	    layout/build.tcl > build/log/$*.build.log 2>&1 || \
 	    { cat build/log/$*.build.log; exit 1; }
 	@grep '^build:' build/log/$*.build.log
+
+# The sampler places the bootstrapped switch built from its own generator
+build/gds/sampler.gds: layout/cells/bootswitch.tcl
 
 # Hand analysis, rewritten whole from its script
 hand:
@@ -79,9 +85,10 @@ check-ring: build/gds/$(RING_CELL).gds
 	    checks/ring_closure.tcl > build/log/$(RING_CELL).ring_closure.log 2>&1; \
 	    status=$$?; grep '^ring_closure:' build/log/$(RING_CELL).ring_closure.log; exit $$status
 
-# Array placement check of the MiM test array
-check-centroid: build/gds/mim_test.gds
+# Array placement check of the MiM test array and the sampler's array
+check-centroid: build/gds/mim_test.gds build/gds/sampler.gds
 	$(TCLSH) checks/centroid.tcl build/gds/mim_test.gds build/gds/mim_test.map
+	$(TCLSH) checks/centroid.tcl -nets "$(SAMPLER_NETS)" build/gds/sampler.gds build/gds/sampler.map
 
 clean:
 	rm -rf build

@@ -340,8 +340,24 @@ proc centroid::read_layout {gds cell work} {
 # Command
 # ----------------------------------------------------------------------------
 
-# centroid.tcl ?-cell NAME? ?-work DIR? LAYOUT.gds PLACEMENT.map
+# Plate nets of each side as 'P TOP BOTTOM N TOP BOTTOM D TOP BOTTOM'
+proc centroid::side_nets {words} {
+    if {[llength $words] != 9} {
+        error "centroid: -nets '$words' is not three letters each with a top and a bottom plate net"
+    }
+    set sides [dict create]
+    foreach {letter top bottom} $words {
+        if {$letter ni {P N D} || [dict exists $sides $letter]} {
+            error "centroid: -nets '$words' names '$letter' where P, N and D each belong once"
+        }
+        dict set sides $letter [list $top $bottom]
+    }
+    return $sides
+}
+
+# centroid.tcl ?-cell NAME? ?-work DIR? ?-nets NETS? LAYOUT.gds PLACEMENT.map
 proc centroid::main {arguments} {
+    variable nets
     set cell ""
     set work [file join build centroid]
     while {[string match -* [lindex $arguments 0]]} {
@@ -349,11 +365,12 @@ proc centroid::main {arguments} {
         switch -- $option {
             -cell { set cell $value }
             -work { set work $value }
+            -nets { set nets [side_nets $value] }
             default { error "centroid: unknown option $option" }
         }
     }
     if {[llength $arguments] != 2} {
-        error "centroid: usage: centroid.tcl ?-cell NAME? ?-work DIR? LAYOUT.gds PLACEMENT.map"
+        error "centroid: usage: centroid.tcl ?-cell NAME? ?-work DIR? ?-nets NETS? LAYOUT.gds PLACEMENT.map"
     }
     lassign $arguments gds placement
     if {$cell eq ""} {

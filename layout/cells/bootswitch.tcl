@@ -14,6 +14,11 @@ namespace eval boot {
     variable wire  0.3
     variable pitch 0.5
 
+    # Gate track between the main switch's drops and the bootstrap node,
+    # drawn here unless the block that places this cell draws it itself
+    variable gate_strap 1
+    variable strap_box  {}
+
     # Track heights in the island, whose diffusions start at y = 0
     variable track_n1    -1.9
     variable track_n2    -2.4
@@ -274,10 +279,25 @@ proc boot::gate_row {x0} {
     via 1 $x [mid_y [port M7 S]]
     vertical m2 $x [mid_y [port M7 S]] $track_gate
     set gate_x2 [expr {[right $protection] + 0.6}]
-    horizontal m2 [expr {$gate_x1 - 1.2}] $gate_x2 $track_gate
+    set strap_x1 [expr {$gate_x1 + 1.2}]
+    set strap_x2 [mid_x [port M9 G]]
+    horizontal m2 [expr {$gate_x1 - 1.2}] $strap_x1 $track_gate
+    horizontal m2 $strap_x2 $gate_x2 $track_gate
+    gate_strap $strap_x1 $strap_x2 $track_gate
 
     return [dict create main $main plate $plate protection $protection \
         gate_x $gate_x2 x_x $x_x x_en $x_en]
+}
+
+proc boot::gate_strap {x1 x2 y} {
+    variable wire
+    variable gate_strap
+    variable strap_box
+    set h [expr {$wire / 2.0}]
+    set strap_box [list $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]]
+    if {$gate_strap} {
+        paint::rect m2 {*}$strap_box
+    }
 }
 
 # ----------------------------------------------------------------------------

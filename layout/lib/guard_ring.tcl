@@ -56,7 +56,7 @@ proc prim::guard_ring {args} {
     tap::ring [expr {$type eq "ptap" ? "ptap" : "ntap"}] {*}$tap $w
     lassign $tap tx1 ty1 tx2 ty2
     paint::port $pin m1 $tx1 $ty1 $tx2 [expr {$ty1 + $w}]
-    note_ring $pin $type $box $outer
+    note_ring $pin $type [paint::placed_box $box] [paint::placed_box $outer]
     return $outer
 }
 
@@ -65,7 +65,8 @@ proc prim::guard_ring {args} {
 # ----------------------------------------------------------------------------
 
 # The closure check reads which rings a cell holds from CELL.rings beside
-# its GDS, and takes their geometry from the layout itself.
+# its GDS, and takes their geometry from the layout itself. Boxes are in
+# the cell's own coordinates.
 proc prim::note_ring {pin type box outer} {
     variable rings
     lappend rings [list $pin $type {*}$box {*}$outer]

@@ -11,7 +11,7 @@ namespace eval prim {
 # fails when it lies within the kit's n-well to deep n-well space.
 proc prim::keep_wells_apart {proc kind box} {
     variable wells
-    set placed [paint::shift $box {*}$paint::origin]
+    set placed [paint::placed_box $box]
     set space  [kit::rule nwell_dnwell_space]
     foreach well $wells {
         lassign $well other other_box

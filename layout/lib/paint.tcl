@@ -5,7 +5,9 @@
 namespace eval paint {
     variable next_port 1
     variable origin    {0 0}
+    variable mirror    1
     variable renamed   {}
+    variable ports     {}
 }
 
 # Coordinates are um; Magic is driven in internal units of one grid step.
@@ -19,12 +21,22 @@ proc paint::snap {value} {
     return [expr {round($value / $step) * $step}]
 }
 
-# Magic box at the given um coordinates, shifted by the placement origin
-proc paint::place_box {x1 y1 x2 y2} {
+# Box in cell coordinates: mirrored when a placement asks, then shifted
+# by the placement origin
+proc paint::placed_box {box} {
     variable origin
+    variable mirror
     lassign $origin dx dy
-    box values [units [expr {$x1 + $dx}]] [units [expr {$y1 + $dy}]] \
-               [units [expr {$x2 + $dx}]] [units [expr {$y2 + $dy}]]
+    lassign $box x1 y1 x2 y2
+    set xa [expr {$mirror * $x1 + $dx}]
+    set xb [expr {$mirror * $x2 + $dx}]
+    return [list [expr {min($xa, $xb)}] [expr {$y1 + $dy}] [expr {max($xa, $xb)}] [expr {$y2 + $dy}]]
+}
+
+# Magic box at the given um coordinates of the placement
+proc paint::place_box {x1 y1 x2 y2} {
+    lassign [placed_box [list $x1 $y1 $x2 $y2]] x1 y1 x2 y2
+    box values [units $x1] [units $y1] [units $x2] [units $y2]
 }
 
 proc paint::rect {layer x1 y1 x2 y2} {
@@ -76,10 +88,12 @@ proc paint::ring {layer x1 y1 x2 y2 width} {
     rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
-# A port renamed to "" by paint::placed is left unlabelled
+# A port renamed to "" by paint::placed is left unlabelled. Every labelled
+# port is kept with its box in cell coordinates.
 proc paint::port {name layer x1 y1 x2 y2} {
     variable next_port
     variable renamed
+    variable ports
     if {[dict exists $renamed $name]} {
         set name [dict get $renamed $name]
     }
@@ -90,17 +104,29 @@ proc paint::port {name layer x1 y1 x2 y2} {
     label $name c $layer
     magic::port make $next_port
     incr next_port
+    dict lappend ports $name [placed_box [list $x1 $y1 $x2 $y2]]
 }
 
 # Run a generator shifted by dx dy with its ports renamed (old new ...).
 # Placements nest: the shift adds to the enclosing one, and a new name
 # goes on through the enclosing renames.
 proc paint::placed {dx dy names script} {
+    return [uplevel 1 [list paint::transformed 1 $dx $dy $names $script]]
+}
+
+# The same, mirrored about the generator's own x = 0 before the shift
+proc paint::mirrored {dx dy names script} {
+    return [uplevel 1 [list paint::transformed -1 $dx $dy $names $script]]
+}
+
+proc paint::transformed {sign dx dy names script} {
     variable origin
+    variable mirror
     variable renamed
-    set saved [list $origin $renamed]
+    set saved [list $origin $mirror $renamed]
     lassign $origin x y
-    set origin [list [expr {$x + $dx}] [expr {$y + $dy}]]
+    set origin [list [expr {$x + $mirror * $dx}] [expr {$y + $dy}]]
+    set mirror [expr {$mirror * $sign}]
     foreach {old new} $names {
         if {[dict exists $renamed $new]} {
             set new [dict get $renamed $new]
@@ -108,7 +134,7 @@ proc paint::placed {dx dy names script} {
         dict set renamed $old $new
     }
     catch {uplevel 1 $script} result options
-    lassign $saved origin renamed
+    lassign $saved origin mirror renamed
     return -options $options $result
 }
 
@@ -120,7 +146,9 @@ proc paint::shift {box dx dy} {
 
 proc paint::new_cell {name} {
     variable next_port
+    variable ports
     set next_port 1
+    set ports {}
     load $name -silent
     select top cell
     erase

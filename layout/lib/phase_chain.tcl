@@ -83,18 +83,23 @@ proc prim::phase_tracks {landings} {
 #   (CLK from its input) past the tracks to the top edge, where its port is
 #   a landing for one via 1, so a block above can take every phase on metal 2
 #   without entering the chain. VDD and VSS are the rails over the whole
-#   width. Returns the port boxes, the width and the height.
-proc prim::phase_chain {} {
+#   width. The gates, the port nets and the least row spans can be given;
+#   by default they are the bootstrapped switch's. Returns the port boxes,
+#   the width and the height.
+proc prim::phase_chain {args} {
     variable phase_gates
     variable phase_ports
+    set p [options phase_chain [list gates $phase_gates ports $phase_ports nrow 0 prow 0] $args]
+    set gates [dict get $p gates]
+    set port_nets [dict get $p ports]
     set via   [kit::rule via1_size]
     set vend  [kit::rule via1_metal_end]
     set space [kit::rule m1_space]
 
-    # Row spans: the widest finger of each side
-    set nrow 0.0
-    set prow 0.0
-    foreach gate $phase_gates {
+    # Row spans: the widest finger of each side, or the row asked for
+    set nrow [number phase_chain nrow [dict get $p nrow]]
+    set prow [number phase_chain prow [dict get $p prow]]
+    foreach gate $gates {
         lassign $gate kind wn wp ln lp nf nfn
         set nrow [expr {max($nrow, $wn / $nfn)}]
         set prow [expr {max($prow, $wp / $nf)}]
@@ -106,7 +111,7 @@ proc prim::phase_chain {} {
     set x 0.0
     set landings [dict create]
     set risers   [dict create]
-    foreach gate $phase_gates {
+    foreach gate $gates {
         lassign $gate kind wn wp ln lp nf nfn inputs output
         set nets [dict create Y $output]
         foreach port {A B} net $inputs {
@@ -141,7 +146,7 @@ proc prim::phase_chain {} {
     set ports [dict create width $width height $top \
         VDD [list 0 $vdd_y $width $row] VSS [list 0 0 $width $vss_y]]
     dict for {net boxes} $landings {
-        set riser [expr {$net in $phase_ports ? [dict get $risers $net] : ""}]
+        set riser [expr {$net in $port_nets ? [dict get $risers $net] : ""}]
         set ty1 ""
         if {[dict exists $tracks $net]} {
             lassign [dict get $tracks $net] k tx1 tx2
@@ -161,7 +166,7 @@ proc prim::phase_chain {} {
             }
         }
     }
-    foreach net $phase_ports {
+    foreach net $port_nets {
         paint::port $net m2 {*}[dict get $ports $net]
     }
     paint::port VDD m1 {*}[dict get $ports VDD]
