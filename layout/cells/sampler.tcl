@@ -302,6 +302,17 @@ proc sampler::array {} {
         boot::stack 1 3 $x_via $y
     }
 
+    # The P bus runs below the bottom row's dummy plates, so the N bus gets
+    # a plate on VSS below it as far from it, tied to the ring by the axis
+    set y2 [expr {[get bus_N] - $bus / 2.0 - ($clear - $e3)}]
+    set x1 [expr {$x0 + $px - $unit - $e3}]
+    paint::rect m3 $x1 [expr {$y2 - $bus}] [expr {-$x1}] $y2
+    foreach x [list [expr {$x1 + 2.5 * $px}] [expr {-$x1 - 2.5 * $px}]] {
+        set x [paint::snap $x]
+        boot::stack 1 3 $x [expr {[lindex $outer 1] + $w / 2.0}]
+        boot::vertical m3 $x [expr {[lindex $outer 1] + $w / 2.0}] [expr {$y2 - $bus / 2.0}] 0.5
+    }
+
     # Held nodes out past the ring
     boot::horizontal m3 [expr {$x0 - $exit}] $x0 [get bus_P] $bus
     boot::horizontal m3 $x_right [expr {$x_right + $exit}] [get bus_N] $bus

@@ -118,6 +118,37 @@ case centroid_disagree {
 }
 
 # ----------------------------------------------------------------------------
+# Plate nets of a block's array
+# ----------------------------------------------------------------------------
+
+case centroid_nets_read {
+    expect_equal [centroid::side_nets {P TOPP OUTP N TOPN OUTN D VSS VSS}] \
+        {P {TOPP OUTP} N {TOPN OUTN} D {VSS VSS}}
+}
+case centroid_nets_garbled {
+    must_fail {centroid::side_nets {P TOPP OUTP N TOPN OUTN}} {not three letters}
+    must_fail {centroid::side_nets {P TOPP OUTP P TOPN OUTN D VSS VSS}} {names 'P' where}
+    must_fail {centroid::side_nets {P TOPP OUTP N TOPN OUTN X VSS VSS}} {names 'X' where}
+    must_fail {centroid::side_nets {}} {not three letters}
+}
+case centroid_nets_map {
+    set saved $centroid::nets
+    set centroid::nets [centroid::side_nets {P TOPP OUTP N TOPN OUTN D VSS VSS}]
+    set units {}
+    foreach {x top bottom} {0 VSS VSS 100 TOPP OUTP 200 TOPN OUTN 300 TOPP BOTP} {
+        lappend units [list $x 0 850 850 $top $bottom]
+    }
+    set code [catch {centroid::layout_map [lrange $units 0 2]} map]
+    set wrong [catch {centroid::layout_map $units} message]
+    set centroid::nets $saved
+    if {$code} { error $map }
+    expect_equal $map {{D P N}}
+    if {!$wrong || ![regexp {bottom plate on 'BOTP'} $message]} {
+        error "a unit on the test array's nets was taken as a side of the block's: $message"
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Extraction lines
 # ----------------------------------------------------------------------------
 
