@@ -566,14 +566,14 @@ proc build_cell {} {
         }
     }
 
-    # Top plate lines over the array, N above P
+    # Top plate lines over the array, N above P, each as long as the other
     set y_p [sampler::get y_top_P]
     set y_n [sampler::get y_top_N]
     set top [sampler::get array_top]
     boot::vertical m4 [sampler::get top_P] $top $y_p 1.0
     boot::vertical m4 [sampler::get top_N] $top $y_n 1.0
     boot::horizontal m4 $sampler::x_top [sampler::get top_P] $y_p 0.5
-    boot::horizontal m4 [expr {-[sampler::get drop_x]}] [expr {-$sampler::x_top}] $y_n 0.5
+    boot::horizontal m4 [expr {-[sampler::get top_P]}] [expr {-$sampler::x_top}] $y_n 0.5
     sampler::net_label TOPP m4 [list -10 [expr {$y_p - 0.2}] -9 [expr {$y_p + 0.2}]]
     sampler::net_label TOPN m4 [list 44 [expr {$y_n - 0.2}] 45 [expr {$y_n + 0.2}]]
 
