@@ -214,18 +214,17 @@ proc sampler::clock_row {} {
 # Channel levels over the gate row and the height of the switch row, whose
 # deep n-well keeps the kit's space from the gate row's n-well
 proc sampler::heights {} {
-    variable row_n
-    variable row_p
     set top [dict get [get clock] height]
     keep level_track  [expr {$top + 0.6}]
     keep level_hold   [expr {$top + 1.4}]
     keep level_bottom [expr {$top + 2.2}]
     keep level_top    [expr {$top + 3.0}]
     set well_top [lindex [dict get [get clock] VDD] 3]
-    set below [expr {1.43 + [tap::width] + [kit::rule diff_space] + [kit::rule pwell_margin] \
+    set bar [expr {-[dict get [prim::bus_stack 1.0 0.5] bar_bot]}]
+    set below [expr {$bar + [tap::width] + [kit::rule diff_space] + [kit::rule pwell_margin] \
         + [kit::rule dnwell_hole_encl]}]
     set row [expr {max($well_top + [kit::rule nwell_dnwell_space] + $below, [get level_top] + 2.2)}]
-    keep row_b [paint::snap [expr {$row + 0.1}]]
+    keep switch_row [paint::snap [expr {$row + 0.1}]]
 }
 
 # Places of the switches to VCM on the P side: reset switch next to the
@@ -241,7 +240,7 @@ proc sampler::switch_places {} {
     set x_bottom [expr {$x_reset - 0.8 - [dict get $bottom xtot]}]
     keep x_reset $x_reset
     keep x_bottom $x_bottom
-    set y [get row_b]
+    set y [get switch_row]
     set boxes {}
     foreach ports [list $reset $bottom] x [list $x_reset $x_bottom] {
         set box [paint::shift [dict get $ports box] $x $y]
@@ -265,6 +264,7 @@ proc sampler::array {} {
     variable ring_space
     variable exit
     set w [tap::width]
+    # Ring clear of the island's n-well, which runs half its ring past the tap
     set ring_bottom [expr {[lindex [dict get [get island] W] 3] + 0.7}]
     set y0 [expr {$ring_bottom + $w + $ring_space}]
     set script [list prim::mim_array -unit $unit -rows 6 -columns 6 -map $map]
@@ -337,12 +337,12 @@ proc sampler::side {side} {
     variable x_vdd
     variable x_top
     variable x_pin
-    set row_b   [get row_b]
-    set l_track [get level_track]
-    set l_hold  [get level_hold]
-    set l_bot   [get level_bottom]
-    set l_top   [get level_top]
-    set y_held  [expr {$row_b - 0.55}]
+    set switch_row   [get switch_row]
+    set track_level [get level_track]
+    set hold_level  [get level_hold]
+    set bottom_level   [get level_bottom]
+    set top_level   [get level_top]
+    set y_held  [expr {$switch_row + [lindex [dict get [prim::bus_stack 1.0 0.5] lower] 0] + 0.25}]
     set x_exit  [get exit_x]
     set ring    [get ring]
     set vss_y   [boot::mid_y [dict get [get clock] VSS]]
@@ -376,7 +376,7 @@ proc sampler::side {side} {
             set dx [paint::snap [expr {$dx - $over}]]
         }
         set chain [place $cx 0 $chain_script]
-        set dummy [place $dx $row_b $dummy_script]
+        set dummy [place $dx $switch_row $dummy_script]
         set x $cx
         set dummy_left [lindex [dict get $dummy box] 0]
 
@@ -394,13 +394,13 @@ proc sampler::side {side} {
 
         # Bottom plate phase in, trim bit as the pin
         set bx [boot::mid_x [dict get $chain BOTTOM]]
-        boot::vertical m2 $bx [lindex [dict get $chain BOTTOM] 1] $l_bot
-        boot::via 2 $bx $l_bot
+        boot::vertical m2 $bx [lindex [dict get $chain BOTTOM] 1] $bottom_level
+        boot::via 2 $bx $bottom_level
         lappend bottom_x $bx
         paint::port TRIM$side$bit m2 {*}[dict get $chain TRIM]
     }
     keep row_left_$side $x
-    boot::horizontal m3 [tcl::mathfunc::min {*}$bottom_x] 0 $l_bot 0.4
+    boot::horizontal m3 [tcl::mathfunc::min {*}$bottom_x] 0 $bottom_level 0.4
 
     # ------------------------------------------------------------------------
     # Switches to VCM
@@ -408,11 +408,10 @@ proc sampler::side {side} {
 
     lassign $bottom_switch wb fb
     lassign $reset_switch wr fr
-    set reset  [place [get x_reset] $row_b \
+    set reset  [place [get x_reset] $switch_row \
         [list prim::switch -width $wr -length 0.15 -fingers $fr -body none]]
-    set bottom [place [get x_bottom] $row_b \
+    set bottom [place [get x_bottom] $switch_row \
         [list prim::switch -width $wb -length 0.15 -fingers $fb -body none]]
-    set loop [lindex [dict get [get island] B] 0]
     foreach ports [list $reset $bottom] {
         lassign [dict get $ports S] x1 y1 x2 y2
         paint::rect m1 $x1 $y1 $x2 [expr {$y2 + [kit::rule diff_space] + 0.1}]
@@ -431,19 +430,19 @@ proc sampler::side {side} {
     lassign [dict get $bottom G] x1 y1 x2 y2
     set x [expr {$x2 - 0.3}]
     boot::via 1 $x [boot::mid_y [dict get $bottom G]]
-    boot::vertical m2 $x [boot::mid_y [dict get $bottom G]] $l_bot
-    boot::via 2 $x $l_bot
+    boot::vertical m2 $x [boot::mid_y [dict get $bottom G]] $bottom_level
+    boot::via 2 $x $bottom_level
     set x [boot::mid_x [dict get $reset G]]
     boot::via 1 $x [boot::mid_y [dict get $reset G]]
-    boot::vertical m2 $x [boot::mid_y [dict get $reset G]] $l_hold
-    boot::via 2 $x $l_hold
+    boot::vertical m2 $x [boot::mid_y [dict get $reset G]] $hold_level
+    boot::via 2 $x $hold_level
     keep hold_x $x
 
     # Top plate from the reset switch out to the bundle
     set x [boot::mid_x [dict get $reset D]]
     boot::stack 1 4 $x $y_held
-    boot::vertical m4 $x $y_held $l_top 0.5
-    boot::horizontal m4 $x $x_top $l_top 0.5
+    boot::vertical m4 $x $y_held $top_level 0.5
+    boot::horizontal m4 $x $x_top $top_level 0.5
 
     # Island n-tap on VDD, from the gate row in the gap by the clock row
     set w [dict get [get island] W]
@@ -463,11 +462,12 @@ proc sampler::side {side} {
     set y_clk [expr {[lindex [get boot_bbox] 3] + [get boot_dy] + 0.9}]
     set vss [boot_pin VSS]
     set y_vss [boot::mid_y $vss]
+    # VDD onto the cell's ring where no pin of the cell leaves
     set y_vdd [expr {[get boot_dy] + 10.0}]
 
     # Track phase
-    boot::horizontal m3 $x_track 0 $l_track 0.4
-    boot::vertical m3 $x_track $l_track $y_clk 0.4
+    boot::horizontal m3 $x_track 0 $track_level 0.4
+    boot::vertical m3 $x_track $track_level $y_clk 0.4
     boot::horizontal m3 $x_track [boot::mid_x $clk] $y_clk 0.4
     boot::via 2 [boot::mid_x $clk] $y_clk
     boot::vertical m2 [boot::mid_x $clk] [lindex $clk 1] $y_clk
@@ -490,7 +490,7 @@ proc sampler::side {side} {
     boot::stack 1 3 $x_vdd $y_vdd
 
     # Top plate up the side to its line over the array
-    boot::vertical m4 $x_top $l_top $y_out 0.5
+    boot::vertical m4 $x_top $top_level $y_out 0.5
 
     # ------------------------------------------------------------------------
     # Switch cell: input, output, gate strap and probed nets
@@ -520,7 +520,6 @@ proc sampler::side {side} {
 # ----------------------------------------------------------------------------
 
 proc build_cell {} {
-    set w [tap::width]
     sampler::build_boot
     paint::new_cell sampler
 
