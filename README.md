@@ -6,7 +6,7 @@ eupsamplecells is a library of SKY130 layout primitives, written as Magic Tcl ge
 
 The primitives and their test cells are built and signed off. The primitives are the NMOS switch, the half-width dummy switch, the ABBA switch pair, the common-centroid MiM array, the guard ring and the current mirror, each with a test cell under `layout/cells/`. The static CMOS gates (inverter, NAND2 and NOR2) form the clock-phase chain of the bootstrapped switch, which `prim::phase_chain` draws for any block and `logic_test` holds alone. The single MiM capacitor has the test cell `mimcap_test`. The hand analysis in `doc/hand-analysis.md` sizes the sampler.
 
-The bootstrapped switch (`bootswitch`) has a schematic, a layout in its own n-well guard ring (`layout/cells/bootswitch.tcl`), the Ron bench, the device stress bench and the planted fault `bootcap_tenth`. Its datasheet is `doc/bootswitch.md`. Its run `signoff run signoff/bootswitch.toml` ends `SIGNOFF OPEN`, because the device stress row is not met at start-up (see the datasheet). The FFT bench of the track-and-hold and its post script exist and are tested on an ideal stand-in, but the track-and-hold itself is not built yet, and none of the sampler's views (symbol, LEF, behavioural model, datasheet) exists. Every row, part and planted fault that is not met or not built is listed in `signoff/pending`.
+The bootstrapped switch (`bootswitch`) has a schematic, a layout in its own n-well guard ring (`layout/cells/bootswitch.tcl`), the Ron bench, the device stress bench and the planted fault `bootcap_tenth`. Its datasheet is `doc/bootswitch.md`. Its run `signoff run signoff/bootswitch.toml` ends `SIGNOFF OPEN`, because the device stress row is not met at start-up (see the datasheet). The track-and-hold (`sampler`) has a schematic and a layout (`layout/cells/sampler.tcl`) that places the bootstrapped switch once a side, the N side mirrored. Its run `signoff run signoff/sampler.toml` passes DRC, LVS and extraction and catches the planted layout faults `gate_open`, `ring_gap` and `centroid_swap`, and ends `SIGNOFF OPEN`, because none of its benches is written yet. The FFT bench of the track-and-hold and its post script exist and are tested on an ideal stand-in, and none of the sampler's views (symbol, LEF, behavioural model, datasheet) exists. Every row, part and planted fault that is not met or not built is listed in `signoff/pending`.
 
 ## 2. Commands
 
@@ -39,9 +39,9 @@ signoff sim signoff/primitives.toml switch_ron --corner ss_125
 
 ## 5. Own checks
 
-`make check-ring` builds `ring_test` and reads its layout back in Magic. It fails when the tap diffusion or the metal 1 of any guard ring in the cell does not form one closed loop around the ring's inner box, and prints where each gap crosses the ring. Extraction and LVS cannot see such a gap, because a cut ring is still one net. `make check-ring RING_CELL=NAME` checks another cell that `guard_ring` has drawn, and `make checks` runs the check on every cell named in `RING_CELLS` of the Makefile (`ring_test` and `bootswitch`).
+`make check-ring` builds `ring_test` and reads its layout back in Magic. It fails when the tap diffusion or the metal 1 of any guard ring in the cell does not form one closed loop around the ring's inner box, and prints where each gap crosses the ring. Extraction and LVS cannot see such a gap, because a cut ring is still one net. `make check-ring RING_CELL=NAME` checks another cell that `guard_ring` has drawn, and `make checks` runs the check on every cell named in `RING_CELLS` of the Makefile (`ring_test`, `bootswitch` and `sampler`).
 
-`make check-centroid` builds the MiM test array and runs the array placement check `checks/centroid.tcl`, which reads the unit map back from a Magic extraction of the layout. It fails when the map is not point-symmetric, when the centroid of either side lies more than 1/(4n) of a pitch from the array centre for n units a side, when the dummy ring is not complete, or when the layout disagrees with the placement file that the generator wrote beside the GDS.
+`make check-centroid` builds the MiM test array and the sampler and runs the array placement check `checks/centroid.tcl` on the array of each, which reads the unit map back from a Magic extraction of the layout. The option `-nets` names the plate nets of each side where a block's array has its own (`TOPP` and `OUTP`, `TOPN` and `OUTN`, and `VSS` for the dummies in the sampler). It fails when the map is not point-symmetric, when the centroid of either side lies more than 1/(4n) of a pitch from the array centre for n units a side, when the dummy ring is not complete, or when the layout disagrees with the placement file that the generator wrote beside the GDS.
 
 ## 6. Layout of the repository
 
