@@ -123,6 +123,28 @@ case build_products {
     }
 }
 
+# A mirrored placement flips the generator about its own x = 0 before the
+# shift, nested placements compose, and the ring list holds the boxes
+# where they were drawn
+case build_mirrored_rings {
+    build_plant build_mirror
+    set output [build_run build_mirror]
+    if {![regexp {build: build_mirror written, Magic DRC errors: 0\M} $output]} {
+        error "no clean build line: [lindex [split $output \n] end]"
+    }
+    set handle [open [file join $build_out build_mirror.rings]]
+    set rings [lmap line [split [read $handle] \n] {
+        if {![string match ring* $line]} continue
+        lrange $line 1 end
+    }]
+    close $handle
+    expect_equal $rings [list \
+        {SHIFTED ptap 5.0000 1.0000 7.0000 3.0000 4.7500 0.7500 7.2500 3.2500} \
+        {MIRRORED ptap -7.0000 1.0000 -5.0000 3.0000 -7.2500 0.7500 -4.7500 3.2500} \
+        {INSIDE ptap 10.0000 6.0000 12.0000 8.0000 9.7500 5.7500 12.2500 8.2500} \
+        {TWICE ptap -3.0000 12.0000 -1.0000 14.0000 -3.2500 11.7500 -0.7500 14.2500}]
+}
+
 # ----------------------------------------------------------------------------
 # Makefile
 # ----------------------------------------------------------------------------
