@@ -108,8 +108,8 @@ proc paint::port {name layer x1 y1 x2 y2} {
 }
 
 # Run a generator shifted by dx dy with its ports renamed (old new ...).
-# Placements nest: the shift adds to the enclosing one, and a new name
-# goes on through the enclosing renames.
+# Placements nest: the shift adds to the enclosing one as that one is
+# mirrored, and a new name goes on through the enclosing renames.
 proc paint::placed {dx dy names script} {
     return [uplevel 1 [list paint::transformed 1 $dx $dy $names $script]]
 }
@@ -119,6 +119,7 @@ proc paint::mirrored {dx dy names script} {
     return [uplevel 1 [list paint::transformed -1 $dx $dy $names $script]]
 }
 
+# Either placement, sign -1 mirroring it
 proc paint::transformed {sign dx dy names script} {
     variable origin
     variable mirror
