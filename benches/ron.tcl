@@ -6,7 +6,8 @@
 # FILE defaults to ron_ramp.txt in $SIGNOFF_DIR. The window holds whole tone
 # periods of benches/ron.sp, from the first full period after the tone starts
 # to the end of the ramp. The columns of benches/ron_sampler.sp name the
-# sampler's top plate and its positive side's gate instead.
+# sampler's top plate and its positive side's gate instead, the gate as
+# xbootp_gate on the extracted sampler, whose label joins the names.
 
 set ramp_start  260e-9
 set tone_period 10e-9
@@ -14,6 +15,7 @@ set ramp_stop   450e-9
 set headers     {
     {time v(in) v(out) i(vload) v(xdut.gate)}
     {time v(in) v(xdut.topp) i(vload) v(xdut.xbootp.gate)}
+    {time v(in) v(xdut.topp) i(vload) v(xdut.xbootp_gate)}
 }
 
 proc fail {message} {

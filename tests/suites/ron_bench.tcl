@@ -156,6 +156,9 @@ case ron_bench_sampler_header {
     set f [ron_post [ron_wave sampler {150 150 150} {0.7 0.9 1.1} {1.6 1.6 1.6} 100 \
         "time v(in) v(xdut.topp) i(vload) v(xdut.xbootp.gate)"]]
     expect_equal [dict get $f ron_max] 150.00
+    set f [ron_post [ron_wave sampler_extracted {150 150 150} {0.7 0.9 1.1} {1.6 1.6 1.6} 100 \
+        "time v(in) v(xdut.topp) i(vload) v(xdut.xbootp_gate)"]]
+    expect_equal [dict get $f ron_max] 150.00
     ron_post_fails [ron_wave sampler_swapped {150 150 150} {0.7 0.9 1.1} {1.6 1.6 1.6} 100 \
         "time v(in) v(xdut.xbootp.gate) i(vload) v(xdut.topp)"] {header}
 }
