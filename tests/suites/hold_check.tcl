@@ -159,3 +159,39 @@ case hold_script_missing {
     must_fail {exec tclsh [file join $root hand hold_check.tcl] [file join $hold_dir nosuch.spice]} \
         {extracted netlist .*nosuch.spice not found}
 }
+
+# ----------------------------------------------------------------------------
+# Built sampler
+# ----------------------------------------------------------------------------
+
+# One extraction and one bench run a corner, judged in two cases
+set hold_built ""
+case hold_built_runs {
+    set netlist [holdhand::extracted [file join $hold_dir built extracted]]
+    set hold_built [holdhand::run $netlist [file join $hold_dir built]]
+    foreach line [lindex $hold_built 0] {
+        puts "      $line"
+    }
+}
+
+# Failures of one kind among those of the built sampler
+proc hold_built_failures {kind} {
+    if {$::hold_built eq ""} {
+        error "the built sampler's comparison did not run"
+    }
+    return [lsearch -all -inline [lindex $::hold_built 1] "* $kind: *"]
+}
+
+case hold_built_capacitor {
+    set failures [hold_built_failures "hold capacitor"]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
+
+case hold_built_extra {
+    set failures [hold_built_failures "extra capacitance"]
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+}
