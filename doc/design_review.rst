@@ -50,7 +50,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - medium
      - With an untrimmed pedestal of about 0.04 mV every sample takes code zero, so a doubled LSB dummy changes nothing that a row sees.
      - The pedestal bench steps all 31 signed codes and prints ``residue_span``, the unit lies between 0.5 and 1.0 mV at every corner, and the hand pedestal includes body effect and the overlap term.
-     - ``make hand`` prints the trim unit at every corner (0.651 to 0.836 mV), and ``hand_pedestal_terms``, ``hand_trim_orders`` and ``hand_trim_outside`` test its procedures. ``signoff run signoff/sampler.toml -j 2`` measures ``residue_span`` at 0.338 to 0.428 mV on the schematic, and its fault ``trim_lsb_double`` is caught by ``spec:residue_span/schematic`` (0.673 to 0.853 mV). The fault on the extracted sampler waits for the layout. Over the eight mismatch samples at tt_27 of that run every sample takes code zero, and the untrimmed differential pedestal has 0.115 mV rms against 0.106 mV rms by hand from the kit's mismatch coefficients, with each switch's fingers drawn as one instance.
+     - ``make hand`` prints the trim unit at every corner (0.651 to 0.836 mV), and ``hand_pedestal_terms``, ``hand_trim_orders`` and ``hand_trim_outside`` test its procedures. ``signoff run signoff/sampler.toml -j 2`` measures ``residue_span`` at 0.338 to 0.428 mV on the schematic, and its fault ``trim_lsb_double`` is caught by ``spec:residue_span/schematic`` (0.673 to 0.853 mV). At commit 89d5f3a the same run on the extracted layout measures ``residue_span`` at 0.355 to 0.434 mV and catches ``trim_lsb_double``, drawn in layout and schematic, with ``spec:residue_span``. Over the eight mismatch samples at tt_27 of that run every sample takes code zero, and the untrimmed differential pedestal has 0.115 mV rms against 0.106 mV rms by hand from the kit's mismatch coefficients, with each switch's fingers drawn as one instance.
    * - R4
      - medium
      - The default reltol of 1e-3 allows about 0.9 mV on a 0.9 V node, more than the 0.5 mV row.
@@ -100,7 +100,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - high
      - A set trim dummy's charge follows the held voltage, which an FFT run at code zero never sees.
      - A set dummy is driven from the bottom-plate phase, and the ``fft`` bench runs at codes -15, 0 and +15 and prints the lowest SFDR.
-     - ``cells/sampler.spice`` drives each set dummy's gate from the bottom-plate phase through a NAND and an inverter, so the gate falls after the bottom-plate switch is off and stays at VSS in hold. ``signoff run signoff/sampler.toml -j 2`` at commit 393f620 runs the FFT bench at codes -15, 0 and +15 on the schematic, and the lowest SFDR is 90.11 to 93.01 dB over the three corners. The row on the extracted sampler waits for the layout (``sampler:spec:sfdr``).
+     - ``cells/sampler.spice`` drives each set dummy's gate from the bottom-plate phase through a NAND and an inverter, so the gate falls after the bottom-plate switch is off and stays at VSS in hold. ``signoff run signoff/sampler.toml -j 2`` at commit 393f620 runs the FFT bench at codes -15, 0 and +15 on the schematic, and the lowest SFDR is 90.11 to 93.01 dB over the three corners. At commit 89d5f3a the run on the extracted layout gives 85.07 to 93.20 dB.
    * - S3
      - high
      - One side's trim can do nothing, or the range can fall below 7.5 mV at one corner, while ``residue_span`` and ``trimmed`` pass.
@@ -155,7 +155,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - medium
      - A fault patched into the bootstrapped switch leaves the sampler's GDS clean, so a real catch is listed as a miss.
      - The sampler's GDS depends on every generator it places, and a fault is listed as a miss only when its extracted netlist differs from the clean one.
-     - Not built yet (``eupsamplecells:block:sampler``, ``sampler:faults:bootcap_tenth``, ``sampler:faults:gate_open``).
+     - The Makefile builds ``build/gds/sampler.gds`` from ``layout/cells/sampler.tcl``, the bootstrapped switch's generator and the library. Under ``tests/faults/bootcap_tenth.patch``, which patches only the bootstrapped switch's generator and schematic, the extracted sampler shows both bootstrap capacitors at 3.83 um, and ``signoff run signoff/sampler.toml -j 2`` at commit 89d5f3a catches the sampler's own faults ``bootcap_tenth`` (``spec:ron_max``) and ``gate_open`` (``lvs``).
    * - S14
      - high
      - Released on the track edge, the pull-down lets the bottom plate fall to about -0.6 V, which overstresses and forward-biases the charging device.
@@ -170,7 +170,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - medium
      - At ss_125 the held node leaks during hold, and a sample read early gives 88.8 dB where the end of hold gives 79.5 dB.
      - The FFT bench takes each sample at the end of its hold phase.
-     - ``benches/fft.sp`` reads each sample 100 ps before the CLK rise that ends its hold phase, and the test ``fft_deck_ideal`` checks all 64 sampling times on an ideal stand-in. The run on the sampler is not built yet (``eupsamplecells:bench:fft``).
+     - ``benches/fft.sp`` reads each sample 100 ps before the CLK rise that ends its hold phase, and the test ``fft_deck_ideal`` checks all 64 sampling times on an ideal stand-in. ``signoff run signoff/sampler.toml -j 2`` at commit 89d5f3a runs it on the extracted sampler, where ss_125 gives the lowest SFDR, 85.07 dB.
    * - S17
      - high
      - A trim unit of 0.98 um gave 0.83 mV at tt_27 against 0.69 mV by hand, and can pass 1.0 mV at a low-capacitance corner.

@@ -31,7 +31,7 @@ The configuration `signoff/primitives.toml` holds the primitive test cells again
 
 The configuration `signoff/bootswitch.toml` holds the bootstrapped switch against the locked rows of `signoff/bootswitch.limits.toml` on its RC-extracted netlist, with the planted fault `bootcap_tenth`. The configuration `signoff/bootswitch_crossings.toml` adds three crossing corners (ss_m40, ff_125 at 1.62 V and sf_125 with the capacitor low) for runs of single benches by hand, and is never signed off.
 
-The configuration `signoff/sampler.toml` holds the sampler against the locked rows of `signoff/sampler.limits.toml` and the project's own rows `trim_range` and `held_mismatch`, with the planted faults `bootcap_tenth` and `trim_lsb_double`. Until the layout exists, each row is held to the schematic by its schematic item, so the run cannot end better than `SIGNOFF OPEN`, and `make test` runs it after the bootstrapped switch. The rows of the layout's planted faults and the extracted items of `trim_range` and `held_mismatch` stand in `signoff/pending` as rows that begin with 'tool:' until the layout exists. The configuration `signoff/sampler_crossings.toml` adds the crossing corners for runs by hand. The budget of the sign-off runs in CI is given in `doc/budget.md`.
+The configuration `signoff/sampler.toml` holds the sampler against the locked rows of `signoff/sampler.limits.toml` and the project's own rows `trim_range` and `held_mismatch` on its layout, extracted with capacitance only, with the planted faults `bootcap_tenth`, `trim_lsb_double`, `gate_open`, `ring_gap` and `centroid_swap`. It ends `SIGNOFF OPEN`, because the noise, supply current and stress benches are not built yet, and `make test` runs it after the bootstrapped switch. With wire resistance the sampler simulates about 25 times slower, which no CI run can hold, so the choice stands in `signoff/pending` as the row `sampler:pex`, which begins with 'tool:', and `signoff/sampler_rc.toml` runs the Ron and pedestal benches with wire resistance by hand. The configuration `signoff/sampler_crossings.toml` adds the crossing corners for runs by hand. The budget of the sign-off runs in CI is given in `doc/budget.md`.
 
 Each run leaves its figures in `build/signoff/NAME/`, where NAME is the configuration's name. The table of rows is `spec/table.md`, every figure at every corner is in `spec/values.csv`, and `report.json` holds the verdict of each check. One bench can be run by itself while designing.
 

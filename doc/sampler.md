@@ -6,7 +6,7 @@ The sampler is a differential bottom-plate track-and-hold for a 10-bit converter
 
 Each side carries a 4-bit trim of dummy switches of 8, 4, 2 and 1 units of 0.86 um at L = 0.15 um on its held node, drain and source both on that node and body at VSS. A set bit passes the bottom-plate phase to its dummy's gate, so that the dummy's gate falls after the bottom-plate switch is off and its channel charge lands on the held node. A cleared bit holds the gate at VSS. A signed trim code c sets TRIMN to c for c > 0 and TRIMP to -c for c < 0.
 
-The cell is a schematic only (`cells/sampler.spice`). Its layout is not drawn yet, so every figure below was measured on the schematic.
+The schematic is `cells/sampler.spice`. The layout (`layout/cells/sampler.tcl`) is 105.60 x 129.18 um (13641 um2) and symmetric about its vertical axis. Both sides share one 6 x 6 common-centroid MiM array, in which the P and N units alternate in the inner 4 x 4 and a ring of dummy units on VSS surrounds them, all inside a p-tap guard ring on VSS. Each bootstrapped switch is built from its own generator, placed once a side (the N side mirrored) and sits in its own n-well guard ring. The bottom-plate and reset switches share one p-well island on the axis with their body on VCM. The trims are mirrored, and the clock generator sits on the axis. The main switch gate of each side is joined to its bootstrap node by a strap drawn in the sampler, so that a fault can cut one side alone.
 
 ## 2. Pins
 
@@ -23,17 +23,19 @@ The cell has the pins below.
 | TRIMP3 to TRIMP0 | static input | trim word of the positive side, MSB first |
 | TRIMN3 to TRIMN0 | static input | trim word of the negative side, MSB first |
 
+The top cell also labels the top plates TOPP and TOPN, and the main switch gate and both bootstrap capacitor plates of each side as XBOOTP_GATE, XBOOTP_CTOP, XBOOTP_CBOTTOM and the same with XBOOTN. Magic accepts no '/' in a label, and signoff joins the schematic's hierarchical names with '_' where LVS matches, so a bench that probes `v(xdut.xbootp.gate)` reads the same net on the schematic, on the extracted layout and under a layout fault.
+
 ## 3. Characteristics
 
-The figures below were made by `signoff run signoff/sampler.toml -j 2` at commit 393f620 on the schematic items of each row. Ron is read on the positive side by `benches/ron_sampler.sp` with the post `benches/ron.tcl`. SFDR is the lowest of the three FFT runs at signed codes -15, 0 and +15 (`benches/fft.sp` with `benches/fft.tcl`, 1.0 Vpp differential at 31/64 fs, 64 samples each read at the end of its hold phase). The trim figures come from the pedestal bench (`benches/pedestal.sp` with `benches/pedestal.tcl`).
+The figures below were made by `signoff run signoff/sampler.toml -j 2` at commit 89d5f3a on the extracted layout, with capacitance only (section 8 gives the reason and the figures with wire resistance). Ron is read on the positive side by `benches/ron_sampler.sp` with the post `benches/ron.tcl`, beside the bottom-plate switch's Ron. SFDR is the lowest of the three FFT runs at signed codes -15, 0 and +15 (`benches/fft.sp` with `benches/fft.tcl`, 1.0 Vpp differential at 31/64 fs, 64 samples each read at the end of its hold phase). The trim figures come from the pedestal bench (`benches/pedestal.sp` with `benches/pedestal.tcl`).
 
-| Corner | Ron max (ohm) | SFDR at -15 / 0 / +15 (dB) | SFDR (dB) | Trim unit (mV) | residue_span (mV) | trim_range (mV) |
-|---|---|---|---|---|---|---|
-| tt_27 | 62.03 | 93.01 / 93.56 / 93.20 | 93.01 | 0.7462 | 0.3741 | 11.1933 |
-| ss_125 (res high, cap low) | 93.77 | 91.42 / 92.92 / 91.06 | 91.06 | 0.8530 | 0.4284 | 12.7945 |
-| ff_m40 (res low, cap high) | 43.23 | 90.11 / 91.44 / 90.43 | 90.11 | 0.6734 | 0.3384 | 10.1000 |
+| Corner | Ron max (ohm) | Bottom-plate Ron (ohm) | SFDR at -15 / 0 / +15 (dB) | SFDR (dB) | Trim unit (mV) | residue_span (mV) | trim_range (mV) |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 66.31 | 178.8 | 94.40 / 93.20 / 93.54 | 93.20 | 0.7684 | 0.3875 | 11.5239 |
+| ss_125 (res high, cap low) | 100.96 | 221.5 | 85.16 / 85.79 / 85.07 | 85.07 | 0.8600 | 0.4336 | 12.8967 |
+| ff_m40 (res low, cap high) | 45.62 | 137.8 | 92.19 / 91.32 / 91.99 | 91.32 | 0.7033 | 0.3546 | 10.5472 |
 
-The limits are 200 ohm for Ron, at least 62 dB of SFDR, at most 0.5 mV of residue_span and the project's own bound of at least 7.5 mV of trim_range. Every row is met on the schematic at the three corners.
+The limits are 200 ohm for Ron, at least 62 dB of SFDR, at most 0.5 mV of residue_span and the project's own bound of at least 7.5 mV of trim_range. Every row is met at the three corners. On the schematic (commit 393f620) the same benches gave Ron of 62.03, 93.77 and 43.23 ohm and SFDR of 93.01, 91.06 and 90.11 dB, so the layout costs 6 dB of SFDR at ss_125 and little elsewhere. The area row, a stretch row of at most 20000 um2, is met with 13641 um2.
 
 ## 4. Pedestal and trim calibration
 
@@ -41,25 +43,25 @@ The pedestal bench walks all 31 signed codes in one transient, one hold phase ea
 
 | Corner or sample | untrimmed (mV) | Chosen code | trimmed (mV) | residue_span (mV) | Positive side (mV) | Negative side (mV) |
 |---|---|---|---|---|---|---|
-| tt_27 | 0.0003 | 0 | 1.0e-10 | 0.3741 | -8.5763 | -8.5760 |
-| ss_125 | 0.0004 | 0 | 1.1e-10 | 0.4284 | -9.8111 | -9.8115 |
-| ff_m40 | 0.0012 | 0 | 4.0e-10 | 0.3384 | -7.6682 | -7.6693 |
-| tt_27 sample 1 | 0.0033 | 0 | 0.0032 | 0.4053 | -8.5933 | -8.5967 |
-| tt_27 sample 2 | 0.1219 | 0 | 0.1234 | 0.4065 | -8.6732 | -8.5513 |
-| tt_27 sample 3 | 0.0459 | 0 | 0.0473 | 0.3946 | -8.6223 | -8.5764 |
-| tt_27 sample 4 | 0.0653 | 0 | 0.0649 | 0.3995 | -8.6144 | -8.5491 |
-| tt_27 sample 5 | 0.0898 | 0 | 0.0906 | 0.4986 | -8.5837 | -8.4939 |
-| tt_27 sample 6 | 0.0690 | 0 | 0.0694 | 0.4031 | -8.6070 | -8.5380 |
-| tt_27 sample 7 | 0.1199 | 0 | 0.1200 | 0.3895 | -8.6172 | -8.4973 |
-| tt_27 sample 8 | 0.2375 | 0 | 0.2373 | 0.4289 | -8.5043 | -8.7418 |
+| tt_27 | 0.0318 | 0 | 0.0317 | 0.3875 | -9.7939 | -9.7621 |
+| ss_125 | 0.0351 | 0 | 0.0351 | 0.4336 | -10.9943 | -10.9592 |
+| ff_m40 | 0.0288 | 0 | 0.0289 | 0.3546 | -8.8696 | -8.8408 |
+| tt_27 sample 1 | 0.0273 | 0 | 0.0273 | 0.3986 | -9.7787 | -9.7514 |
+| tt_27 sample 2 | 0.0303 | 0 | 0.0302 | 0.4001 | -9.7885 | -9.7582 |
+| tt_27 sample 3 | 0.0287 | 0 | 0.0287 | 0.3933 | -9.8045 | -9.7758 |
+| tt_27 sample 4 | 0.0511 | 0 | 0.0510 | 0.3984 | -9.7971 | -9.7460 |
+| tt_27 sample 5 | 0.0080 | 0 | 0.0082 | 0.4033 | -9.7635 | -9.7555 |
+| tt_27 sample 6 | 0.0471 | 0 | 0.0472 | 0.3950 | -9.7907 | -9.7436 |
+| tt_27 sample 7 | 0.0014 | 0 | 0.0015 | 0.3896 | -9.7495 | -9.7509 |
+| tt_27 sample 8 | 0.0109 | 0 | 0.0108 | 0.3919 | -9.7812 | -9.7703 |
 
-The trimmed pedestal is at most 0.2373 mV over the eight samples (sample 8), against the limit of 0.5 mV. Every corner and sample takes code zero, because the differential pedestal at code zero is already smaller than half a trim unit. Note that the trimmed figure of the corners without mismatch lies near 1e-10 mV, which is listed under `as_printed` of the bench. The residue_span of sample 5 is 0.4986 mV, only 0.0014 mV under 0.5 mV. The residue_span row binds at the three corners only, but a sampler whose mismatch widens one gap a little more would then leave some pedestals untrimmable to 0.5 mV.
+The trimmed pedestal is at most 0.0510 mV over the eight samples (sample 4) and 0.0351 mV over the corners, against the limit of 0.5 mV. Every corner and sample takes code zero, because the differential pedestal at code zero is already far smaller than half a trim unit. The layout leaves a systematic differential pedestal of about 0.03 mV, which the schematic does not have (0.0003 mV at tt_27). The extraction draws each finger as a device of its own, so its mismatch averages over the fingers, and the untrimmed spread of the eight samples is 0.031 mV rms against 0.1145 mV rms on the schematic, where each switch's fingers are one instance. The hand analysis gives 0.031 mV rms with independent fingers and 0.106 mV rms with the fingers as one instance.
 
-The deck sets reltol 1e-5 and vntol 1e-7. `tclsh hand/pedestal_check.tcl tolerance` ran sample 8 at tt_27 with both tolerances ten times tighter, and `trimmed` moved from 0.2385 to 0.2374 mV, by 0.0011 mV against the 0.05 mV allowed. That run was made before the merge with the stress-sized bootstrapped switch, which is why its trimmed figure differs from the table above by 0.0012 mV.
+The deck sets reltol 1e-5 and vntol 1e-7. `tclsh hand/pedestal_check.tcl tolerance` ran sample 8 at tt_27 on the schematic with both tolerances ten times tighter, and `trimmed` moved from 0.2385 to 0.2374 mV, by 0.0011 mV against the 0.05 mV allowed. That run was made before the merge with the stress-sized bootstrapped switch and was not repeated on the extracted layout.
 
 ## 5. Hand comparisons
 
-The hand analysis (`make hand`, printed in the hand analysis of the sampler) takes the channel charge of each switch from an operating point. It gives a trim unit of 0.724, 0.836 and 0.651 mV at tt_27, ss_125 with low capacitance and ff_m40 with high capacitance, against 0.7462, 0.8530 and 0.6734 mV from the bench (3.0 %, 2.0 % and 3.3 % below it). It gives a pedestal per side of 8.48 mV at tt_27 against 8.58 mV from the bench (1.1 % below). The untrimmed spread of the eight samples is 0.1145 mV rms from the bench (the root mean square of the untrimmed column of section 4) against 0.106 mV rms by hand from the kit's mismatch coefficients with each switch's fingers drawn as one instance. The own test `pedestal_hand_corners` compares the hand trim unit and pedestal per side with the bench within 25 % at the three corners.
+The hand analysis (`make hand`, printed in the hand analysis of the sampler) takes the channel charge of each switch from an operating point. It gives a trim unit of 0.724, 0.836 and 0.651 mV at tt_27, ss_125 with low capacitance and ff_m40 with high capacitance. The schematic bench gave 0.7462, 0.8530 and 0.6734 mV (commit 393f620), and the extracted layout 0.7684, 0.8600 and 0.7033 mV (section 3), so the hand unit is 3 to 8 % low. It gives a pedestal per side of 8.48 mV at tt_27 against 8.58 mV on the schematic and 9.79 mV on the extracted layout (13 % above hand). The own test `pedestal_hand_corners` compares the hand trim unit and pedestal per side with the schematic bench within 25 % at the three corners.
 
 ## 6. Held node capacitance
 
@@ -73,16 +75,48 @@ The figures below were made by `signoff sim signoff/sampler.toml held_caps --sch
 | ss_125 (res high, cap low) | 1006.0 | 19.492 | 0 |
 | ff_m40 (res low, cap high) | 1317.9 | 17.247 | 0 |
 
-The hand check `tclsh hand/hold_check.tcl` runs the bench on the extracted netlist at the three corners. It compares the capacitance between the plates of each side with the hand value from the kit's area and perimeter terms (within 5 %), and the extra capacitance of each held node with the hand analysis's Cextra less the 50 fF bench load, which the extracted netlist does not carry (within 25 %). Every comparison prints both values and the difference. On the schematic the plates agree exactly, and the own test `hold_schematic_devices` finds 18.692 fF of switch and dummy capacitance at tt_27 against 18.030 fF by hand (3.7 % above). The check has not been run on a layout of this branch, because the sampler has no layout here yet.
+The hand check `tclsh hand/hold_check.tcl` runs the bench on the extracted netlist at the three corners. It compares the capacitance between the plates of each side with the hand value from the kit's area and perimeter terms (within 5 %), and the extra capacitance of each held node with the hand analysis's Cextra less the 50 fF bench load, which the extracted netlist does not carry (within 25 %). Every comparison prints both values and the difference. On the schematic the plates agree exactly, and the own test `hold_schematic_devices` finds 18.692 fF of switch and dummy capacitance at tt_27 against 18.030 fF by hand (3.7 % above). On the extracted layout the own tests `hold_built_capacitor` and `hold_built_extra` run the check at the three corners. The table below gives the figures of `tclsh tests/run.tcl hold_check` at commit 47fd9ef, with the extraction of `signoff/sampler.toml` (capacitance only).
+
+| Corner | Between the plates, extracted / hand (fF) | Difference | Held node extra, extracted / hand (fF) | Difference |
+|---|---|---|---|---|
+| tt_27 | 1185.6 / 1156.0 | +2.6 % | 164.0 / 45.9 | +257 % |
+| ss_125 | 1035.6 / 1006.0 | +2.9 % | 167.6 / 47.3 | +254 % |
+| ff_m40 | 1347.6 / 1317.9 | +2.2 % | 160.3 / 45.1 | +255 % |
+
+The capacitance between the plates is within 5 % of the hand value, and most of its 2.6 % is 29.6 fF of wire coupling between OUTP and TOPP. The extra capacitance of each held node is 3.5 times what the hand analysis allows, which is outside the 25 % asked, so `hold_built_extra` is a listed miss. Of the extraction capacitors on OUTP, 106.3 fF go to VSS, 10.0 fF to OUTN, 6.8 fF to TOPN and 3.7 fF to VCM. The VSS part comes from the bottom-plate wiring on metal 2 (238 um2 with 962 um of edge), from the VSS plate under the N bus that matches it to the P bus, which runs beside the array's bottom row of dummy plates, and from the MiM bottom plates (718 um2 with 563 um of edge, where the hand analysis assumes 558 um2 and 267 um) beside the dummy ring. The hand analysis allows 17.9 fF for the plate and 10 fF for the wiring. The extra capacitance lowers the hold gain at tt_27 from 0.923 to about 0.853 and raises the input-referred kT/C noise by about 5 %, both estimated and not simulated. The noise row had 0.1 uV of margin by hand, so the noise bench, when it exists, is likely to fail on this layout.
+
+`signoff run signoff/sampler.toml -j 2` at commit 89d5f3a measured `held_mismatch` at 0.2440, 0.2387 and 0.2497 % at tt_27, ss_125 and ff_m40 (limit 1 %), with 163.99 and 163.59 fF on OUTP and OUTN at tt_27.
 
 ## 7. Planted faults
 
-The run of section 3 plants two faults on the schematic items. `bootcap_tenth` (the bootstrap capacitor at a tenth) fails `spec:ron_max/schematic`, and `trim_lsb_double` (the LSB dummy of the positive side at twice its width) fails `spec:residue_span/schematic`. The own test `pedestal_disconnected_trim` runs the pedestal bench with the negative side's dummies held at VSS and gets a trim_range of 0.0003 mV, which fails the own row. The faults `gate_open`, `ring_gap` and `centroid_swap` are planted in the layout, which is not drawn yet.
+The run of section 3 plants five faults, each a patch under `tests/faults/` whose build remakes the sampler's GDS, and catches all five (faults 5 of 5, 245 s).
 
-## 8. Run time
+| Fault | What the patch plants | Caught by |
+|---|---|---|
+| `bootcap_tenth` | the P side's bootstrap capacitor at a tenth of its area, as a second switch cell and schematic | `spec:ron_max` |
+| `trim_lsb_double` | the P side's LSB dummy at 1.72 um in layout and schematic | `spec:residue_span` |
+| `gate_open` | the P side's gate strap left out | `lvs` |
+| `ring_gap` | a gap in the array's p-tap guard ring | `make check-ring RING_CELL=sampler` ("diffusion does not close") |
+| `centroid_swap` | one P and one N unit of the array swapped | `make check-centroid` ("not point-symmetric") |
 
-The sampler's sign-off on its schematic took 9 min 18 s on two cores in the run of section 3 (spec 464 s, faults 94 s). `doc/budget.md` gives the seconds per clock period and the projection to the extracted netlist.
+The own test `pedestal_disconnected_trim` runs the pedestal bench on the schematic with the negative side's dummies held at VSS and gets a trim_range of 0.0003 mV, which fails the own row.
 
-## 9. Open items
+## 8. Wire resistance
 
-The layout, its DRC and LVS, the extraction and every row on the extracted netlist are open. The hand comparisons of `hand/hold_check.tcl` wait for the extracted netlist. The noise, supply current, stress, feedthrough and jitter benches are not built. The symbol, LEF, behavioural model and datasheet views do not exist. Each of these is a row of `signoff/pending`.
+The sign-off extracts the sampler with capacitance only. With wire resistance the netlist has 8847 resistors, and the Ron bench took 48 s a simulated clock period against 1.9 s with capacitance only (`signoff sim` of the Ron bench at tt_27 with a configuration of each kind kept out of the repository, on the GDS of branch i13-layout at commit 541d8dd). The sign-off's 1233 simulated periods would take about 8 hours on two cores, so the choice is held by the `tool:` row `sampler:pex` and the row `eupsamplecells:run:rc_extraction` of `signoff/pending`. The configuration `signoff/sampler_rc.toml` keeps wire resistance and is run by hand. `signoff sim signoff/sampler_rc.toml ron -j 3` at commit 89d5f3a gave the figures below, 23 min on three cores.
+
+| Corner | Ron max, R and C (ohm) | Ron max, C only (ohm) | Bottom-plate Ron, R and C (ohm) | VGS smallest, R and C (V) |
+|---|---|---|---|---|
+| tt_27 | 109.93 | 66.31 | 205.3 | 1.4220 |
+| ss_125 | 144.57 | 100.96 | 247.3 | 1.3822 |
+| ff_m40 | 89.21 | 45.62 | 164.8 | 1.4559 |
+
+Wire resistance adds 43 to 44 ohm to the main switch's path, so the row of 200 ohm is met with 55 ohm of margin at ss_125. The FFT bench with wire resistance would take about 2.6 hours a corner and was not run.
+
+## 9. Run time
+
+The sampler's sign-off took 24 min 13 s on two cores in the run of section 3 (spec 1207 s, faults 245 s). `doc/budget.md` gives the seconds per clock period and the CI time.
+
+## 10. Open items
+
+The noise, supply current, stress, feedthrough and jitter benches are not built. The held nodes carry 3.5 times the extra capacitance that the hand analysis allows (section 6). The FFT bench was not run with wire resistance. The symbol, LEF and behavioural model views do not exist. Each of these that the specification names is a row of `signoff/pending`.
