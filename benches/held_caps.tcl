@@ -20,52 +20,17 @@ proc heldcaps::fail {message} {
     error "held_caps: $message"
 }
 
-proc heldcaps::read_file {what path} {
-    if {![file isfile $path]} {
-        fail "$what $path not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc heldcaps::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+namespace eval heldcaps {
+    source [file join [file dirname [file normalize [info script]]] netlist_text.tcl]
 }
 
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
 
-proc heldcaps::spice_number {value} {
-    return [regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?[a-z]*$} $value]
-}
-
 # Net of a node: a net's RC pieces are NET__*
 proc heldcaps::net {node} {
     return [string toupper [regsub {__.*$} $node ""]]
-}
-
-# Lines with their first line numbers, continuations joined
-proc heldcaps::logical_lines {text} {
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set trimmed [string trim $line]
-        if {[string index $trimmed 0] eq "+"} {
-            if {![llength $lines]} {
-                fail "line $number continues no line"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $trimmed 1 end]"
-            continue
-        }
-        lappend lines [list $number $trimmed]
-    }
-    return $lines
 }
 
 # Subcircuits of the netlist as name -> ports and elements. An element is

@@ -41,20 +41,8 @@ proc stress::fail {message} {
     error "stress: $message"
 }
 
-proc stress::read_file {what path} {
-    if {![file isfile $path]} {
-        fail "$what $path not found"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc stress::write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+namespace eval stress {
+    source [file join [file dirname [file normalize [info script]]] netlist_text.tcl]
 }
 
 # ----------------------------------------------------------------------------
@@ -67,29 +55,6 @@ proc stress::mos_model {model} {
 
 proc stress::mim_model {model} {
     return [regexp -nocase {^sky130_fd_pr__cap_mim_m3_[12]$} $model]
-}
-
-proc stress::spice_number {value} {
-    return [regexp -nocase {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[-+]?[0-9]+)?[a-z]*$} $value]
-}
-
-# Lines with their first line numbers, continuations joined
-proc stress::logical_lines {text} {
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set trimmed [string trim $line]
-        if {[string index $trimmed 0] eq "+"} {
-            if {![llength $lines]} {
-                fail "line $number continues no line"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $trimmed 1 end]"
-            continue
-        }
-        lappend lines [list $number $trimmed]
-    }
-    return $lines
 }
 
 # Kit MOS and MiM instances of one subcircuit, in netlist order, as dicts
