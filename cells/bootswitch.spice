@@ -68,26 +68,14 @@ XP12B2 PD    EN    P12M2 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
 
 * N1 and N2 swing between VDD and 2 VDD. The diode-connected devices
 * precharge both nodes and CTOP from empty capacitors at power-up.
-* The devices with a terminal on N1, N2 or CTOP sit in a p-well of that
-* node's own, which a pair of switches ties to the lower of VDD and the
-* node. On a VDD p-well these junctions were forward-biased when the first
-* phase edges dragged the nodes more than a threshold below VDD.
 XC1    N1    PHH   sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 XC2    N2    PHT   sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-XM1    N1    N2    VDD   N1W   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=3
-XM2    N2    N1    VDD   N2W   sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XQ1    VDD   VDD   N1    N1W   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8
-XQ2    VDD   VDD   N2    N2W   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8
-XQ3    VDD   VDD   CTOP  CTOPW sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8
-XM3    CTOP  N1    VDD   CTOPW sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=3
-
-* Well switches
-XW1H   N1W   N1    VDD   N1W   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XW1L   N1W   VDD   N1    N1W   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XW2H   N2W   N2    VDD   N2W   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XW2L   N2W   VDD   N2    N2W   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XW3H   CTOPW CTOP  VDD   CTOPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XW3L   CTOPW VDD   CTOP  CTOPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XM1    N1    N2    VDD   VDD sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=3
+XM2    N2    N1    VDD   VDD sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XQ1    VDD   VDD   N1    VDD sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8
+XQ2    VDD   VDD   N2    VDD sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8
+XQ3    VDD   VDD   CTOP  VDD sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=16
+XM3    CTOP  N1    VDD   VDD sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=3
 
 * ----------------------------------------------------------------------------
 * Bootstrap capacitor and its switches
@@ -95,27 +83,10 @@ XW3L   CTOPW VDD   CTOP  CTOPW sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 XCB    CTOP  CBOTTOM sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1
 XM12   CBOTTOM PU  VSS   VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=3
-XM13   CBOTTOM POR VSS   VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8
 XM9    CBOTTOM GATE IN   CBOTTOM sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2
 XM6    X     EN    CBOTTOM CBOTTOM sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XM4    X     EN    VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XM8    GATE  X     CTOP  CTOP sky130_fd_pr__pfet_01v8 W=1.25 L=0.15 m=4
-
-* ----------------------------------------------------------------------------
-* Power-on latch
-* ----------------------------------------------------------------------------
-
-* POR follows VDD up from empty capacitors and holds the bottom plate at
-* VSS through XM13 until the first hold phase, whose PU resets it. While
-* VDD is below about 0.9 V the phase chain does not switch and the bottom
-* plate would float up with the top plate.
-XR1    POR   PORB  VDD   VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XR2    POR   PORB  VSS   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XR3    PORB  POR   VDD   VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
-XR4    PORB  POR   VSS   VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
-XR5    POR   PU    VSS   VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XR6    VDD   POR   VDD   VDD sky130_fd_pr__pfet_01v8 W=8 L=2
-XR7    VSS   PORB  VSS   VSS sky130_fd_pr__nfet_01v8 W=2 L=2
 
 * ----------------------------------------------------------------------------
 * Gate discharge and main switch

@@ -133,8 +133,46 @@ A fourth attempt tried three changes of the circuit on the schematic at tt_27, n
 2. A PMOS from VDD to CTOP with its gate on GATE (1.25 um x 4, in the CTOP n-well) holds CTOP near VDD while GATE is low and is off in track. The bottom plate then floats higher, so the input device's p-well is forward-biased over IN by 0.631 V, and CTOP's own figure fell only to 0.568 V.
 3. A start-up detector (an NMOS from VDD to a node S with its gate on N1, an inverter from S, and a pull-down on CBOTTOM from the inverter) left the figure at 0.590 V. While the chain is dead, N1 sits about 0.1 V below VDD and S follows it up in subthreshold to about 0.8 VDD, so the pull-down never turns on.
 
-A fix must hold the bottom plate at VSS from about 0.5 V of VDD until the booster has run one hold phase, and must keep N1 and N2 from being dragged more than 0.5 V below VDD at the first edges of PHH and PHT. Such a change (for example a power-on latch with a keeper on its node, which a booster node sets) was not drawn or simulated.
+A fix must hold the bottom plate at VSS from about 0.5 V of VDD until the booster has run one hold phase, and must keep N1 and N2 from being dragged more than 0.5 V below VDD at the first edges of PHH and PHT. Section 7.3 gives such a change on the schematic.
+
+### 7.3 Switched booster wells and a power-on latch
+
+A fifth attempt changed the circuit on the schematic. It meets the forward bias limit there at every corner run, but it is not drawn, so the figures of the extracted layout above still hold.
+
+The hand reasoning behind it is as follows. While VDD ramps, each diode-connected precharge device carries its capacitor's charging current (about 1 uA for C1 at 18 mV/ns) in subthreshold, so it leaves its node a threshold, less the forward body bias, below VDD. In a scratch run with PHH, PHT and CBOTTOM held at VSS by ideal switches until 50 ns (the bench's own decks with a copy of the schematic of commit 2fdf8b8, tt_27), N1 was 0.44 V below VDD at 37 ns, so the diode precharge alone leaves less than 0.06 V for the first edges of PHH and PHT. Any circuit that keeps the booster nodes' n+ in a p-well on VDD therefore stays close to the limit. The bottom plate is the second case. While the chain is dead, the charging current of the bootstrap capacitor (about 6 uA) finds no path to VSS but the pull-down XM12, whose gate PU sits at 0.2 to 0.5 VDD, so the bottom plate rises with the top plate to about 0.7 VDD over IN, which the bench holds at 0 V until VDD is up.
+
+The change has three parts.
+
+1. The devices with a terminal on N1 (XQ1, XM1), on N2 (XQ2, XM2) and on CTOP (XQ3, XM3) sit in a p-well of that node's own (N1W, N2W, CTOPW) in the deep n-well. Two NMOS of 0.42 um per well tie it to VDD while the node is a threshold above VDD (gate on the node) and to the node while the node is a threshold below VDD (gate on VDD). Between the two the well follows the node through the junction capacitance of its n+, so a node dragged below VDD no longer forward-biases its junction. The well never differs from the node by more than VDD, so no pair is added above the limit.
+2. A latch of two skewed inverters (XR1 to XR4) with a MOS capacitor from its node POR to VDD (XR6, 8 x 2 um) and one from PORB to VSS (XR7, 2 x 2 um) makes POR follow VDD up from empty capacitors. POR holds the bottom plate at VSS through XM13 (8 fingers of 1 um). XR5 (1 um, gate PU) resets the latch in the first hold phase, after which XM12 holds the plate in hold as before. A reset from a booster node was tried first. A PMOS from N1 with its gate on VDD did not flip the latch and, once the latch is reset, would draw current from N1 to VDD in every hold phase (N1 lost 0.56 V over one hold phase at tt_27), so PU was used.
+3. The top plate's precharge device XQ3 has 8 fingers instead of 16, which halves the current that lifts the bottom plate while the chain is dead. The top plate no longer needs to follow VDD closely, because its well follows it. With 2 fingers or none the top plate stays so low that 2.05 or 2.09 V appear between XM3's gate (N1) and its well at ss_m40 in the scratch runs described below, so 8 fingers were kept.
+
+The schematic is that of commit 86cab2c. The bench rows below were made by `signoff sim signoff/bootswitch.toml stress --corner CORNER --schematic` (tt_27, ss_125, ff_m40) and `signoff sim signoff/bootswitch_crossings.toml stress --corner ss_m40 --schematic` at that commit.
+
+| Corner | vpair_max (V) | forward_max (V) | Where |
+|---|---|---|---|
+| tt_27 | 1.9766 | 0.4058 | XM1, N1W over N1, 120.28 ns into the late-clock run |
+| ss_125 | 1.9716 | 0.3751 | XM1, N1W over N1, 120.34 ns into the late-clock run |
+| ff_m40 | 1.9885 | 0.3898 | XM1, N1W over N1, 120.24 ns into the late-clock run |
+| ss_m40 | 2.0017 | 0.4013 | XM1, N1W over N1, 120.32 ns into the late-clock run |
+
+On the schematic the pair figure at ff_m40 and ss_m40 is set by END above VDD at XN10 in the clocked run, as before the change (1.9855 and 1.9985 V at commit 2fdf8b8 by the same commands). These nodes carry their wiring capacitance on the extracted layout, which meets the pair limit with 39 mV of margin. The worst well junction is the p-well N1W, which rises 0.23 to 0.29 V above VDD when N1 is lifted in the clocked run.
+
+The table below gives the forward bias of each start-up node from the waveforms of the same runs, read junction by junction over the supply ramp and the late-clock run. The first column repeats the schematic at commit 2fdf8b8 at tt_27 for comparison.
+
+| Node and junction | tt_27 before (V) | tt_27 (V) | ss_125 (V) | ff_m40 (V) | ss_m40 (V) |
+|---|---|---|---|---|---|
+| Own p-well to N1 (XQ1, XM1) | 0.546 | 0.406 | 0.375 | 0.390 | 0.401 |
+| Own p-well to N2 (XQ2, XM2) | 0.547 | 0.353 | 0.322 | 0.376 | 0.388 |
+| Own p-well to CTOP (XQ3, XM3) | 0.590 | 0.309 | 0.290 | 0.326 | 0.351 |
+| CBOTTOM p-well to IN (XM9) | 0.568 | 0.303 | 0.255 | 0.330 | 0.356 |
+
+The change leaves the other figures of the schematic nearly as they were. Ron is 62.3, 94.2 and 43.4 ohm at tt_27, ss_125 and ff_m40 against 62.7, 95.0 and 43.6 ohm at commit 2fdf8b8 (`signoff sim signoff/bootswitch.toml ron --corner tt_27,ss_125,ff_m40 --schematic` at both commits). The hand comparisons of `tclsh tests/run.tcl stress` at commit 86cab2c give the booster first-edge split as 1.616 V against the hand 1.668 V (+3.2 %) and the protection device's peak drain-source voltage as 1.322 V against 1.297 V (-1.9 %), and the suite passes. The primitive test cell `logic_test` is not changed, so its phase margins were not run again. PU carries the added gate of XR5 (1 um beside XM12's 3 um).
+
+Two scratch runs checked the margin. A copy of the bench with a supply ramp of 1 us gave 0.406 V at tt_27. The wells and the bottom plate will carry wiring capacitance to VDD on the layout, which pulls them toward VDD when their node falls. With ideal capacitors of 10 fF from CBOTTOM and 5 fF from each new well to VDD added to a copy of the schematic, the bench gave 0.436, 0.405, 0.445 and 0.439 V at tt_27, ss_125, ff_m40 and ss_m40. With the first sizes of the attempt (XQ3 16 fingers, XM13 4, XR6 2 um wide) and 10 fF on every well the bottom plate reached 0.510 V at tt_27, which is why those sizes were changed. Both were run with `tclsh benches/stress.tcl -netlist COPY -header HEADER -dir DIR -wells schematic` and the model header that `signoff sim` writes.
+
+The change is not drawn. The layout needs three p-wells with their own taps in place of the booster's one, so the booster row widens by two n-well strips, six well switches, and the latch with XM13 (nine devices) outside the deep n-well, so the outline of the cell will change. The branch's last commit returns the schematic to the drawn circuit, so that the layout still passes LVS. The faulty netlists of the stress suite (`tests/cases/stress`) are copies of the drawn schematic and must be brought to the new one when it is drawn.
 
 ## 8. Open items
 
-The device stress row is not met, for the reasons of section 7, so the sign-off run ends `SIGNOFF OPEN` with that row pending. The whole sign-off run of the cell took 7 min 46 s on two cores at commit 78b912e (DRC, LVS and extraction 5 s, Ron bench 107 s, stress bench 290 s, planted fault 114 s), which is more than the 5 minutes aimed at. At commit ef9516c, on a machine shared with other runs, the benches took 532 s and the planted fault 231 s. `qin` has no limit yet and is larger than the 0.17 to 0.3 pC that the plan expects.
+The device stress row is not met on the extracted layout, for the reasons of section 7, so the sign-off run ends `SIGNOFF OPEN` with that row pending. The change of section 7.3 meets it on the schematic but is not drawn yet. The whole sign-off run of the cell took 7 min 46 s on two cores at commit 78b912e (DRC, LVS and extraction 5 s, Ron bench 107 s, stress bench 290 s, planted fault 114 s), which is more than the 5 minutes aimed at. At commit ef9516c, on a machine shared with other runs, the benches took 532 s and the planted fault 231 s. `qin` has no limit yet and is larger than the 0.17 to 0.3 pC that the plan expects.
