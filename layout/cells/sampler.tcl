@@ -62,13 +62,14 @@ namespace eval sampler {
     # Array ring and the gap left inside it
     variable ring_space 1.0
 
-    # Bundle up each side, from the array outwards, and the held node's exit
+    # Bundle up each side, from the array outwards, and the held node's
+    # drop this far outside the first P track
     variable x_track -48.6
     variable x_vss   -49.6
     variable x_vdd   -50.6
     variable x_top   -51.6
     variable x_pin   -52.6
-    variable exit    2.5
+    variable drop    4.0
 
     # Bootstrapped switch cells either side of the axis, this far apart
     variable boot_gap 4.0
@@ -262,15 +263,21 @@ proc sampler::array {} {
     variable unit
     variable map
     variable ring_space
-    variable exit
+    variable drop
+    variable unnamed
     set w [tap::width]
     # Ring clear of the island's n-well, which runs half its ring past the tap
     set ring_bottom [expr {[lindex [dict get [get island] W] 3] + 0.7}]
     set y0 [expr {$ring_bottom + $w + $ring_space}]
-    set script [list prim::mim_array -unit $unit -rows 6 -columns 6 -map $map]
-    lassign [measure $script] xend ytop
-    set x0 [paint::snap [expr {-$xend / 2.0}]]
-    place $x0 $y0 [list {*}$script -placement [file join $::env(OUT) $::env(CELL).map]]
+    set script [list prim::mim_array -unit $unit -rows 6 -columns 6 -map $map -trim 1]
+    lassign [measure $script] xend ytop buses
+
+    # Array off centre, so that the P bus ends as far right of the axis as
+    # the N bus starts left of it and both held nodes' buses are as long
+    lassign [dict get $buses P] - p_start p_end
+    lassign [dict get $buses N] - n_start n_end
+    set x0 [paint::snap [expr {-($p_end + $n_start) / 2.0}]]
+    paint::placed $x0 $y0 $unnamed [list {*}$script -placement [file join $::env(OUT) $::env(CELL).map]]
     keep array_top [expr {$y0 + $ytop}]
 
     # Ring
@@ -278,8 +285,9 @@ proc sampler::array {} {
                     [expr {$x0 + $xend + $ring_space}] [expr {$y0 + $ytop + $ring_space}]]
     set outer [keep ring [prim::guard_ring -box $inner -type ptap -pin VSS]]
 
-    # Buses as the array draws them: bottom plates on metal 3 below it,
-    # top plates on metal 4 at its right, each in the order P D N outwards
+    # Buses as the array draws them: bottom plates on metal 3 below it in
+    # the order P N D downwards, top plates on metal 4 at its right in the
+    # order P D N outwards
     set bus   1.0
     set gap   [kit::rule m3_space]
     set clear [kit::rule capm_m3_space]
@@ -288,8 +296,10 @@ proc sampler::array {} {
     set band  [expr {3 * 0.5 + 2 * $gap}]
     set px    [expr {$unit + $clear + $band + $wide + $e3}]
     set xr    [expr {$px - $unit + 5 * $px + $unit + $e3 + $wide}]
+    foreach letter {P N D} {
+        keep bus_$letter [expr {$y0 + [lindex [dict get $buses $letter] 0]}]
+    }
     foreach letter {P D N} k {0 1 2} {
-        keep bus_$letter [expr {$y0 + 2 * $gap + 3 * $bus - $k * ($bus + $gap) - $bus / 2.0}]
         keep top_$letter [expr {$x0 + $xr + $k * ($bus + $gap) + $bus / 2.0}]
     }
     set x_right [expr {$x0 + $xend}]
@@ -302,21 +312,12 @@ proc sampler::array {} {
         boot::stack 1 3 $x_via $y
     }
 
-    # The P bus runs below the bottom row's dummy plates, so the N bus gets
-    # a plate on VSS below it as far from it, tied to the ring by the axis
-    set y2 [expr {[get bus_N] - $bus / 2.0 - ($clear - $e3)}]
-    set x1 [expr {$x0 + $px - $unit - $e3}]
-    paint::rect m3 $x1 [expr {$y2 - $bus}] [expr {-$x1}] $y2
-    foreach x [list [expr {$x1 + 2.5 * $px}] [expr {-$x1 - 2.5 * $px}]] {
-        set x [paint::snap $x]
-        boot::stack 1 3 $x [expr {[lindex $outer 1] + $w / 2.0}]
-        boot::vertical m3 $x [expr {[lindex $outer 1] + $w / 2.0}] [expr {$y2 - $bus / 2.0}] 0.5
-    }
-
-    # Held nodes out past the ring
-    boot::horizontal m3 [expr {$x0 - $exit}] $x0 [get bus_P] $bus
-    boot::horizontal m3 $x_right [expr {$x_right + $exit}] [get bus_N] $bus
-    keep exit_x [expr {$x0 - $exit + 0.25}]
+    # Held nodes down through the ring, P under the corner dummy and N as
+    # its mirror
+    set x_exit [paint::snap [expr {$x0 + $p_start - $drop}]]
+    boot::horizontal m3 $x_exit [expr {$x0 + $p_start}] [get bus_P] $bus
+    boot::horizontal m3 [expr {$x0 + $n_end}] [expr {-$x_exit}] [get bus_N] $bus
+    keep exit_x $x_exit
 }
 
 # ----------------------------------------------------------------------------
@@ -358,6 +359,7 @@ proc sampler::side {side} {
     set x [expr {[get clock_left] - 2.0}]
     set dummy_left $x
     set bottom_x {}
+    set drain_x {}
     foreach {bit units} $bits {
         set dummy_script [list prim::dummy -width $trim_width -length 0.15 \
             -fingers [expr {2 * $units}] -body ptap]
@@ -389,6 +391,7 @@ proc sampler::side {side} {
         # Both plates of the dummy on the held node, body up to the ring
         lassign [dict get $dummy D] x1 y1 x2 y2
         boot::stack 1 3 [expr {($x1 + $x2) / 2.0}] $y_held
+        lappend drain_x [expr {($x1 + $x2) / 2.0}]
         lassign [dict get $dummy B] x1 y1 x2 y2
         paint::rect m1 $x1 [expr {$y2 - 0.1}] $x2 [expr {[lindex $ring 1] + 0.1}]
 
@@ -421,8 +424,12 @@ proc sampler::side {side} {
     lassign [dict get $bottom D] x1 y1 x2 y2
     set x_held [expr {$x1 + 0.3}]
     boot::stack 1 3 $x_held $y_held
-    boot::horizontal m3 $x_exit $x_held $y_held 0.5
-    boot::vertical m3 $x_exit $y_held [get bus_$side] 0.5
+    boot::horizontal m3 [tcl::mathfunc::min $x_exit {*}$drain_x] $x_held $y_held 0.5
+    set y_hop [expr {[lindex $ring 1] - 0.6}]
+    boot::vertical m3 $x_exit $y_held $y_hop 0.5
+    boot::via 2 $x_exit $y_hop
+    boot::vertical m2 $x_exit $y_hop [get bus_$side]
+    boot::via 2 $x_exit [get bus_$side]
     paint::port OUT$side m3 [expr {$x_exit - 0.25}] [expr {$y_held + 1.0}] \
         [expr {$x_exit + 0.25}] [expr {$y_held + 1.5}]
 

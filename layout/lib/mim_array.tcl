@@ -81,7 +81,7 @@ proc prim::mim_array {args} {
     variable mim_nets
     variable mim_tracks
     set p [options mim_array {unit 8.5 rows 6 columns 6 map {} contact 0.5 track 0.5
-        stub 1.0 bus 1.0 placement {}} $args]
+        stub 1.0 bus 1.0 trim 0 placement {}} $args]
     set s       [number mim_array unit    [dict get $p unit]]
     set rows    [whole  mim_array rows    [dict get $p rows]]
     set columns [whole  mim_array columns [dict get $p columns]]
@@ -90,6 +90,10 @@ proc prim::mim_array {args} {
     set cover   [number mim_array contact [dict get $p contact]]
     set bw      [number mim_array bus     [dict get $p bus]]
     set map     [dict get $p map]
+    set trim    [dict get $p trim]
+    if {$trim ni {0 1}} {
+        error "mim_array: trim must be 0 or 1 (got $trim)"
+    }
 
     if {$rows < 1 || $columns < 1} {
         error "mim_array: rows and columns must be at least 1 (got $rows x $columns)"
@@ -132,7 +136,15 @@ proc prim::mim_array {args} {
     set gy    [expr {2 * $clear + $band}]
     set px    [expr {$s + $gx}]
     set py    [expr {$s + $gy}]
-    set y0    [expr {$nt * $bw + ($nt - 1) * $gap + $clear}]
+    # Bottom buses from the array down, with the space below each. Trimmed,
+    # the dummy bus lies lowest and as far from the N bus as the P bus lies
+    # from the dummy plates, so that both buses meet the same neighbours.
+    if {$trim} {
+        set buses [list P $gap N [expr {$clear - $e3}] D 0]
+    } else {
+        set buses [concat {*}[lmap letter $mim_tracks {list $letter $gap}]]
+    }
+    set y0    [expr {$nt * $bw + [tcl::mathop::+ {*}[dict values $buses]] - [lindex $buses end] + $clear}]
     set xr    [expr {$gx + ($columns - 1) * $px + $s + $e3 + $wide}]
     set xend  [expr {$xr + $nt * $bw + ($nt - 1) * $gap}]
     set ytop  [expr {$y0 + ($rows - 1) * $py + $s + $clear + $band}]
@@ -149,9 +161,38 @@ proc prim::mim_array {args} {
     }
     set k 0
     foreach letter $mim_tracks {
-        dict set bbus $letter [expr {$y0 - $clear - $k * ($bw + $gap) - $bw / 2.0}]
         dict set rbus $letter [expr {$xr + $k * ($bw + $gap) + $bw / 2.0}]
         incr k
+    }
+    set y [expr {$y0 - $clear}]
+    foreach {letter space} $buses {
+        dict set bbus $letter [expr {$y - $bw / 2.0}]
+        set y [expr {$y - $bw - $space}]
+    }
+
+    # Columns of dummies only. Trimmed, only these carry a dummy track, and
+    # every other dummy joins its row neighbours in metal 3 towards one.
+    set dummy_columns {}
+    for {set c 0} {$c < $columns} {incr c} {
+        if {[lsort -unique [lmap row $map {lindex $row $c}]] eq "D"} {
+            lappend dummy_columns $c
+        }
+    }
+    if {$trim} {
+        set index 0
+        foreach row $map {
+            set runs [regexp -all -inline {D+|[PN]+} [join $row ""]]
+            set c 0
+            foreach run $runs {
+                set last [expr {$c + [string length $run] - 1}]
+                if {[string index $run 0] eq "D" &&
+                        ![llength [lmap k $dummy_columns {expr {$k >= $c && $k <= $last ? $k : [continue]}}]]} {
+                    error "mim_array: trimmed, the dummies of map row $index from column $c reach no column of dummies"
+                }
+                set c [expr {$last + 1}]
+            }
+            incr index
+        }
     }
 
     # Units, first map row on top
@@ -169,10 +210,16 @@ proc prim::mim_array {args} {
             set sy1 [expr {$cy - $sw / 2.0}]
             set sy2 [expr {$cy + $sw / 2.0}]
             set far [expr {$x - $wide - $e3 - $band}]
+            set joined [expr {$trim && $letter eq "D" && $c > 0 && [lindex $map $i $c-1] eq "D"}]
+            if {$joined} {
+                set far [expr {$x - $px + $s}]
+            }
             paint::rect m3 $far $sy1 [expr {$x - $e3}] $sy2
             set tx [expr {$x + [dict get $vtrack [expr {$c % 2}] $letter]}]
-            paint::rect via2 [expr {$tx - $v2 / 2.0}] [expr {$cy - $v2 / 2.0}] \
-                [expr {$tx + $v2 / 2.0}] [expr {$cy + $v2 / 2.0}]
+            if {!$trim || $letter ne "D" || $c in $dummy_columns} {
+                paint::rect via2 [expr {$tx - $v2 / 2.0}] [expr {$cy - $v2 / 2.0}] \
+                    [expr {$tx + $v2 / 2.0}] [expr {$cy + $v2 / 2.0}]
+            }
 
             # Top plate stub across the upper channel
             set top [expr {$y + $s}]
@@ -185,24 +232,48 @@ proc prim::mim_array {args} {
         }
     }
 
-    # Channel tracks, buses and their vias
+    # Channel tracks, buses and their vias. Trimmed, a track starts at its
+    # own bus, a P or N track ends at the highest unit it serves, a column
+    # without one has none, and the P and N buses run only between their
+    # first and last tracks.
+    set full [expr {$y0 + ($rows - 1) * $py + $s + $e3}]
     foreach letter $mim_tracks {
         set by [dict get $bbus $letter]
         set rx [dict get $rbus $letter]
+        set bus_x1 0
+        set bus_x2 $xend
+        set reach {}
         for {set c 0} {$c < $columns} {incr c} {
             set tx [expr {$gx + $c * $px + [dict get $vtrack [expr {$c % 2}] $letter]}]
-            paint::rect m2 [expr {$tx - $tw / 2.0}] 0 [expr {$tx + $tw / 2.0}] \
-                [expr {$y0 + ($rows - 1) * $py + $s + $e3}]
+            set top $full
+            if {$trim && $letter eq "D" && $c ni $dummy_columns} {
+                continue
+            }
+            if {$trim && $letter ne "D"} {
+                set highest [lsearch -exact [lmap row $map {lindex $row $c}] $letter]
+                if {$highest < 0} {
+                    continue
+                }
+                set top [expr {$y0 + ($rows - 1 - $highest) * $py + $s / 2.0 + $tw / 2.0}]
+            }
+            lappend reach $tx
+            set bottom [expr {$trim ? $by - $bw / 2.0 : 0}]
+            paint::rect m2 [expr {$tx - $tw / 2.0}] $bottom [expr {$tx + $tw / 2.0}] $top
             paint::rect via2 [expr {$tx - $v2 / 2.0}] [expr {$by - $v2 / 2.0}] \
                 [expr {$tx + $v2 / 2.0}] [expr {$by + $v2 / 2.0}]
         }
+        if {$trim && $letter ne "D"} {
+            set bus_x1 [expr {[tcl::mathfunc::min {*}$reach] - $tw / 2.0}]
+            set bus_x2 [expr {[tcl::mathfunc::max {*}$reach] + $tw / 2.0}]
+        }
+        dict set extents $letter [list $by $bus_x1 $bus_x2]
         for {set r 0} {$r < $rows} {incr r} {
             set ty [expr {$y0 + $r * $py + $s + [dict get $htrack [expr {$r % 2}] $letter]}]
             paint::rect m3 0 [expr {$ty - $tw / 2.0}] $xend [expr {$ty + $tw / 2.0}]
             paint::rect via3 [expr {$rx - $v3 / 2.0}] [expr {$ty - $v3 / 2.0}] \
                 [expr {$rx + $v3 / 2.0}] [expr {$ty + $v3 / 2.0}]
         }
-        paint::rect m3 0 [expr {$by - $bw / 2.0}] $xend [expr {$by + $bw / 2.0}]
+        paint::rect m3 $bus_x1 [expr {$by - $bw / 2.0}] $bus_x2 [expr {$by + $bw / 2.0}]
         paint::rect m4 [expr {$rx - $bw / 2.0}] 0 [expr {$rx + $bw / 2.0}] $ytop
     }
     set rx [dict get $rbus D]
@@ -217,8 +288,9 @@ proc prim::mim_array {args} {
         set by [dict get $bbus $letter]
         paint::port $top m4 [expr {$rx - $bw / 2.0}] [expr {$ytop - $bw}] \
             [expr {$rx + $bw / 2.0}] $ytop
-        paint::port $bottom m3 [expr {$xend - $bw}] [expr {$by - $bw / 2.0}] \
-            $xend [expr {$by + $bw / 2.0}]
+        set port_x [expr {[lindex [dict get $extents $letter] 2] - $bw}]
+        paint::port $bottom m3 $port_x [expr {$by - $bw / 2.0}] \
+            [expr {$port_x + $bw}] [expr {$by + $bw / 2.0}]
     }
     set rx [dict get $rbus D]
     paint::port [lindex [dict get $mim_nets D] 0] m4 [expr {$rx - $bw / 2.0}] \
@@ -227,5 +299,5 @@ proc prim::mim_array {args} {
     if {[dict get $p placement] ne ""} {
         mim_placement [dict get $p placement] $map
     }
-    return [list $xend $ytop]
+    return [list $xend $ytop $extents]
 }
