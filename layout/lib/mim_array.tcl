@@ -140,7 +140,7 @@ proc prim::mim_array {args} {
     # the dummy bus lies lowest and as far from the N bus as the P bus lies
     # from the dummy plates, so that both buses meet the same neighbours.
     if {$trim} {
-        set buses [list P $gap N [expr {$clear - $e3}] D 0]
+        set buses [list P [expr {$clear - $e3}] N [expr {$clear - $e3}] D 0]
     } else {
         set buses [concat {*}[lmap letter $mim_tracks {list $letter $gap}]]
     }
