@@ -26,9 +26,23 @@ namespace eval hand {
     # Held node and array
     variable units_per_side 8
     variable load           50e-15
-    variable routing        10e-15
+    variable top_routing    10e-15
     variable side_step      0.05
     variable settle_margin  3.0
+
+    # Bottom plate as the array draws it: stub and track widths (um)
+    variable plate_stub     1.0
+    variable plate_track    0.5
+
+    # Held node wiring of one side as drawn: metal, width and length (um)
+    # of the array's tracks, the bus under the array, and the wire from the
+    # bottom-plate switch over the dummies with its drop and hop
+    variable held_wires {
+        2 0.5 210.9
+        3 1.0  43.1
+        3 0.5  26.4
+        2 0.3   6.8
+    }
 
     # Main switch candidate (cells/switch_test_main.spice)
     variable main_width    1.5

@@ -65,14 +65,21 @@ proc hand::mim {cap} {
         dw        [expr {[kit_value $continuous sw_cap_mim_dw] * 1e6}]]
 }
 
-# Metal 3 plate to substrate, from the Magic technology file
-proc hand::metal3 {} {
+# Metal to substrate of metal 1 to 5, from the Magic technology file
+proc hand::metal {number} {
+    if {$number ni {1 2 3 4 5}} {
+        error "hand: no metal $number"
+    }
     set path [pdk libs.tech magic sky130A.tech]
     set text [read_text $path]
-    if {![regexp {defaultareacap\s+allm3\s+metal3\s+(\S+)} $text -> area] ||
-        ![regexp {defaultperimeter\s+allm3\s+metal3\s+(\S+)} $text -> perimeter]} {
-        error "hand: no metal3 area or perimeter capacitance in $path"
+    if {![regexp "defaultareacap\\s+allm$number\\s+metal$number\\s+(\\S+)" $text -> area] ||
+        ![regexp "defaultperimeter\\s+allm$number\\s+metal$number\\s+(\\S+)" $text -> perimeter]} {
+        error "hand: no metal$number area or perimeter capacitance in $path"
     }
     return [dict create area [expr {$area * 1e-3}] \
         perimeter [expr {$perimeter * 1e-3}]]
+}
+
+proc hand::metal3 {} {
+    return [metal 3]
 }

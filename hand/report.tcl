@@ -38,7 +38,6 @@ proc hand::report {arguments sizing command} {
     variable settle_margin
     variable hold_allowance
     variable load
-    variable routing
     variable ron_allowance
     variable crossings
     dict with arguments {}
@@ -160,6 +159,9 @@ proc hand::report {arguments sizing command} {
         "combined rescap corner file, camimc and cpmimc"]
     lappend lines [row "Metal 3 plate to substrate" [format "%.4f fF/um2, %.4f fF/um" [dict get $plate area] [dict get $plate perimeter]] \
         "Magic technology file, defaultareacap and defaultperimeter of metal3"]
+    set metal2 [metal 2]
+    lappend lines [row "Metal 2 wire to substrate" [format "%.4f fF/um2, %.4f fF/um" [dict get $metal2 area] [dict get $metal2 perimeter]] \
+        "Magic technology file, defaultareacap and defaultperimeter of metal2"]
     set coefficients [mismatch]
     lappend lines [row "VTH mismatch coefficient" [format "%.3f mV um" [expr {[dict get $coefficients vth] * 1e3}]] \
         "SkyWater sky130 model library, sw_mm_vth0_sky130_fd_pr__nfet_01v8 with the delvto geometry factor"]
@@ -185,9 +187,9 @@ proc hand::report {arguments sizing command} {
         [format "%.3f pF typical, %.3f pF cap low (%.3f pF in the continuous model), %.3f pF cap high" \
             [expr {$c_nominal * 1e12}] [expr {$c_low * 1e12}] [expr {$c_model * 1e12}] [expr {$c_high * 1e12}]]]
     lappend lines [row "Held node extra capacitance at ss_125" "load, plate, switch, dummies, routing" \
-        [format "%.1f fF (%.0f, %.1f, %.1f, %.1f, %.0f fF)" [expr {[dict get $extra_ss total] * 1e15}] \
+        [format "%.1f fF (%.0f, %.1f, %.1f, %.1f, %.1f fF)" [expr {[dict get $extra_ss total] * 1e15}] \
             [expr {$load * 1e15}] [expr {[dict get $extra_ss plate] * 1e15}] [expr {[dict get $extra_ss bottom] * 1e15}] \
-            [expr {[dict get $extra_ss trim] * 1e15}] [expr {$routing * 1e15}]]]
+            [expr {[dict get $extra_ss trim] * 1e15}] [expr {[dict get $extra_ss routing] * 1e15}]]]
     lappend lines [row "Noise at ss_125 cap low" "sqrt(2kT/(C + Cextra)), and over the hold gain" \
         [format "%.1f uV at the output, %.1f uV at the input" [expr {[dict get $low_row out] * 1e6}] [expr {[dict get $low_row in] * 1e6}]]]
     lappend lines [row "Worst noise" "over the corners" \
@@ -281,6 +283,8 @@ proc hand::report {arguments sizing command} {
     lappend lines "The kit's model draws one VTH offset for each instance of nfet_01v8, so a switch written with m = N fingers\
         has the mismatch of a single finger. Written with mult = N, each finger is drawn on its own, which is the physical case." ""
     lappend lines "The fixed part of the bootstrap gate node (Cfix) is an allowance until the bootstrapped switch is extracted.\
-        The held node's extra capacitance takes the metal 3 plate of the array on the held node, which is the larger of the two plates' parasitics."
+        The held node's extra capacitance takes the metal 3 plate of the array on the held node, which is the larger of the two plates' parasitics,\
+        as drawn with its MiM enclosure and the stub across its channel. Its routing is the drawn wiring of one side\
+        ([held_wire_lengths]), each wire's metal taken to substrate over its area and both edges."
     return [join $lines \n]
 }

@@ -4,18 +4,65 @@
 
 # Capacitance on the held node beside the hold capacitor, for one side
 proc hand::held_extra {side plate op bottom_fingers trim_width} {
-    variable units_per_side
     variable load
-    variable routing
     variable trim_units
-    set cplate [expr {$units_per_side * ([dict get $plate area] * $side * $side + \
-        [dict get $plate perimeter] * 4.0 * $side) * 1e-15}]
+    set cplate [held_plate $side $plate]
+    set routing [held_routing]
     set cbottom [expr {$bottom_fingers * ([dict get $op iso_cgso] + [dict get $op iso_capbd])}]
     set dummy [trim_device $op $trim_width]
     set ctrim [expr {$trim_units * (2.0 * [dict get $dummy cgso] + \
         [dict get $dummy capbd] + [dict get $dummy capbs])}]
     return [dict create total [expr {$load + $routing + $cplate + $cbottom + $ctrim}] \
         load $load routing $routing plate $cplate bottom $cbottom trim $ctrim]
+}
+
+# Bottom plates of one side to substrate (F). The plate of a unit is its
+# metal 3 with the MiM enclosure and the stub across its channel of three
+# tracks.
+proc hand::held_plate {side plate} {
+    variable units_per_side
+    variable plate_stub
+    variable plate_track
+    set drawn [expr {$side + 2.0 * [kit::rule capm_m3_encl]}]
+    set reach [expr {[kit::rule m3_wide_space] + 3.0 * $plate_track + 2.0 * [kit::rule m3_space]}]
+    set area  [expr {$drawn * $drawn + $plate_stub * $reach}]
+    set edge  [expr {4.0 * $drawn + 2.0 * $reach}]
+    return [expr {$units_per_side * ([dict get $plate area] * $area + \
+        [dict get $plate perimeter] * $edge) * 1e-15}]
+}
+
+# Wiring of the held node (F): each drawn wire's metal to substrate over
+# its area and both edges
+proc hand::held_routing {} {
+    variable held_wires
+    variable routing_cache
+    if {![info exists routing_cache]} {
+        if {![llength $held_wires] || [llength $held_wires] % 3} {
+            error "hand: held wires must be metal, width and length triples (got '$held_wires')"
+        }
+        set total 0.0
+        foreach {number width length} $held_wires {
+            if {![string is double -strict $width] || ![string is double -strict $length] ||
+                    $width <= 0 || $length <= 0} {
+                error "hand: held wire of metal $number has width '$width' and length '$length'"
+            }
+            set terms [metal $number]
+            set total [expr {$total + $length * ([dict get $terms area] * $width + \
+                2.0 * [dict get $terms perimeter])}]
+        }
+        set routing_cache [expr {$total * 1e-15}]
+    }
+    return $routing_cache
+}
+
+# Drawn held node wires in words
+proc hand::held_wire_lengths {} {
+    variable held_wires
+    set words {}
+    foreach {number width length} $held_wires {
+        lappend words [format "%.1f um of %.1f um metal %d" $length $width $number]
+    }
+    return [join $words ", "]
 }
 
 # Smallest unit side on the step grid whose input-referred noise meets the
@@ -254,8 +301,8 @@ proc hand::size {arguments dir} {
 # Capacitance of the top plate in hold: the hold capacitor in series with
 # the held node, the drains of the main and reset switches, and routing
 proc hand::top_node {c extra op fingers reset_fingers} {
-    variable routing
-    return [expr {$c * $extra / ($c + $extra) + $routing + \
+    variable top_routing
+    return [expr {$c * $extra / ($c + $extra) + $top_routing + \
         ($fingers + $reset_fingers) * [dict get $op iso_capbd]}]
 }
 

@@ -194,6 +194,53 @@ case hand_kit_values {
     expect_equal [format %.3f [expr {[hand::oxide] * 1e3}]] 8.325
 }
 
+case hand_metal_values {
+    expect_equal [format %.4f [dict get [hand::metal 2] area]] 0.0175
+    expect_equal [format %.4f [dict get [hand::metal 2] perimeter]] 0.0378
+    expect_equal [format %.4f [dict get [hand::metal3] perimeter]] 0.0410
+}
+case hand_metal_unknown {
+    must_fail {hand::metal 6} {no metal 6}
+    must_fail {hand::metal two} {no metal two}
+}
+case hand_metal_kit_missing {
+    without_kit {hand::metal 2} {not found}
+}
+
+# ----------------------------------------------------------------------------
+# Held node plate and wiring
+# ----------------------------------------------------------------------------
+
+# Wiring with the held wires set for one case; the cache is cleared around it
+proc held_routing_with {wires} {
+    set saved $hand::held_wires
+    unset -nocomplain hand::routing_cache
+    set hand::held_wires $wires
+    set code [catch {hand::held_routing} result]
+    set hand::held_wires $saved
+    unset -nocomplain hand::routing_cache
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+# 8.63 um plates with 2.5 um stubs of 1 um: 76.98 um2 and 39.52 um a unit
+case hand_held_plate {
+    expect_equal [format %.2f [expr {[hand::held_plate 8.35 [hand::metal3]] * 1e15}]] 20.58
+    expect_equal [format %.2f [expr {[hand::held_plate 8.35 {area 0 perimeter 0}] * 1e15}]] 0.00
+}
+# 10 um of 1 um metal 2 and 4 um of 0.5 um metal 3
+case hand_held_routing {
+    expect_equal [format %.3f [expr {[held_routing_with {2 1.0 10.0 3 0.5 4.0}] * 1e15}]] 1.283
+}
+case hand_held_routing_garbled {
+    must_fail {held_routing_with {2 1.0}} {triples}
+    must_fail {held_routing_with {}} {triples}
+    must_fail {held_routing_with {2 wide 10.0}} {width 'wide'}
+    must_fail {held_routing_with {7 0.5 10.0}} {no metal 7}
+}
+
 # ----------------------------------------------------------------------------
 # Cross-checks against simulation, 25 %
 # ----------------------------------------------------------------------------

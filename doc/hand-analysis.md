@@ -40,6 +40,7 @@ The constants below are read from the kit or taken from operating points at tt_2
 | MiM area and perimeter, cap low | 1.778 fF/um2, 0.03 fF/um | combined rescap corner file, camimc and cpmimc |
 | MiM area and perimeter, cap high | 2.231 fF/um2, 0.35 fF/um | combined rescap corner file, camimc and cpmimc |
 | Metal 3 plate to substrate | 0.0124 fF/um2, 0.0410 fF/um | Magic technology file, defaultareacap and defaultperimeter of metal3 |
+| Metal 2 wire to substrate | 0.0175 fF/um2, 0.0378 fF/um | Magic technology file, defaultareacap and defaultperimeter of metal2 |
 | VTH mismatch coefficient | 3.356 mV um | SkyWater sky130 model library, sw_mm_vth0_sky130_fd_pr__nfet_01v8 with the delvto geometry factor |
 | MiM mismatch coefficient | 0.47 % um | SkyWater sky130 model library, sw_mm_cmim |
 
@@ -52,13 +53,13 @@ The sampler is sized for B = 10, VFS = 1.0 V differential, fs = 50 MS/s, VDD = 1
 | kT/C bound | C >= 12kT((2^B-1)/VFS)^2 | 0.069 pF |
 | Noise target | noise row scaled by 2^(10-B) VFS | 110.0 uV differential |
 | Noise bound | C >= 2kT/vn^2 | 0.909 pF per side |
-| MiM unit | square, side chosen for the noise target at cap low | 8.35 um, 145.8 fF typical, 125.0 fF cap low, 167.2 fF cap high |
+| MiM unit | square, side chosen for the noise target at cap low | 8.45 um, 149.2 fF typical, 128.0 fF cap low, 171.1 fF cap high |
 | Units | even, point-symmetric 4 x 4 core with a dummy ring | 8 a side |
-| Hold capacitor per side | units times unit | 1.166 pF typical, 1.000 pF cap low (1.006 pF in the continuous model), 1.338 pF cap high |
-| Held node extra capacitance at ss_125 | load, plate, switch, dummies, routing | 97.3 fF (50, 17.9, 9.2, 10.3, 10 fF) |
-| Noise at ss_125 cap low | sqrt(2kT/(C + Cextra)), and over the hold gain | 100.1 uV at the output, 109.9 uV at the input |
-| Worst noise | over the corners | 100.1 uV at ss_125_caplow at the output, 109.9 uV at ss_125_caplow at the input |
-| On-resistance bound | R << 0.72/(fs C B) | 1235 ohm at 1.166 pF, total series R held to 1/3 of it |
+| Hold capacitor per side | units times unit | 1.194 pF typical, 1.024 pF cap low (1.030 pF in the continuous model), 1.369 pF cap high |
+| Held node extra capacitance at ss_125 | load, plate, switch, dummies, routing | 115.1 fF (50, 20.9, 9.2, 10.3, 24.7 fF) |
+| Noise at ss_125 cap low | sqrt(2kT/(C + Cextra)), and over the hold gain | 98.3 uV at the output, 109.3 uV at the input |
+| Worst noise | over the corners | 98.3 uV at ss_125_caplow at the output, 109.3 uV at ss_125_caplow at the input |
+| On-resistance bound | R << 0.72/(fs C B) | 1206 ohm at 1.194 pF, total series R held to 1/3 of it |
 | Main switch | body tied to source, in deep n-well | W = 1.50 um x 10 fingers, L = 0.15 um |
 | Main switch Ron at VGS = VDD | hand Ron times 1.25 within 100 ohm, and half the settling budget | 69.4 ohm at ss_125, 46.3 ohm at tt_27, 9 fingers needed against the candidate's 10 |
 | Main switch Ron, bootstrapped, Vin = 1.15 V | within 200 ohm | 82.6 ohm at ss_125 |
@@ -71,15 +72,15 @@ The sampler is sized for B = 10, VFS = 1.0 V differential, fs = 50 MS/s, VDD = 1
 | Bottom-plate switch | body tied to source, settling within the bound | W = 1.50 um x 12 fingers, L = 0.15 um |
 | Bottom-plate switch Ron | operating point at VDS = 0 | 354 ohm at fs_m40, 2684 ohm at fs_m40 with the body at VSS |
 | Reset switch | body at VCM, top plate to half an LSB in the hold phase less 3 ns, Ron within 1/3 of the bound | W = 1.50 um x 2 fingers, L = 0.15 um, 2125 ohm at fs_m40 |
-| Track path, series R | main switch bootstrapped plus bottom-plate switch, against R << 0.72/(fs C B) | 401 ohm at fs_m40, bound 1235 ohm there |
-| VCM switches at ss_m40, VDD = 1.8 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 297 ohm, reset 1783 ohm (bound 9640 ohm), main 50 ohm, track path 347 ohm against the bound 1235 ohm (3.56 times below it), residue 5.6e-08 LSB at the end of track |
-| VCM switches at ff_125_1v62, VDD = 1.62 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 600 ohm, reset 3599 ohm (bound 10002 ohm), main 77 ohm, track path 677 ohm against the bound 1235 ohm (1.82 times below it), residue 0.0029 LSB at the end of track |
-| Pedestal per side, tt_27 | (Q/2 + Cov VDD)/(C + Cextra), Q from the operating point | 8.48 mV (channel half 2.16 mV, overlap 6.32 mV) |
-| Largest pedestal per side | over the corners | 9.89 mV at ss_125_caplow |
+| Track path, series R | main switch bootstrapped plus bottom-plate switch, against R << 0.72/(fs C B) | 401 ohm at fs_m40, bound 1206 ohm there |
+| VCM switches at ss_m40, VDD = 1.8 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 297 ohm, reset 1783 ohm (bound 8424 ohm), main 50 ohm, track path 347 ohm against the bound 1206 ohm (3.48 times below it), residue 9.3e-08 LSB at the end of track |
+| VCM switches at ff_125_1v62, VDD = 1.62 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 600 ohm, reset 3599 ohm (bound 8696 ohm), main 77 ohm, track path 677 ohm against the bound 1206 ohm (1.78 times below it), residue 0.0037 LSB at the end of track |
+| Pedestal per side, tt_27 | (Q/2 + Cov VDD)/(C + Cextra), Q from the operating point | 8.19 mV (channel half 2.08 mV, overlap 6.10 mV) |
+| Largest pedestal per side | over the corners | 9.52 mV at ss_125_caplow |
 | Trim dummy | body at VSS, width of the schematic (sized by the pedestal bench), unit within 0.5 to 1 mV, at least 0.6 mV at tt_27 | W = 0.86 um, L = 0.15 um a unit, units 1, 2, 4 and 8 |
-| Trim unit | (Q + 2 Cov VDD)/(C + Cextra), Q from the operating point | 0.651 mV at ff_m40_caphigh to 0.836 mV at ss_125_caplow, 0.724 mV at tt_27 |
-| Trim range | 15 units each way | at least 9.8 mV |
-| Untrimmed differential pedestal | mismatch of the bottom-plate switches and the arrays, tt_27, slope Cgg/(2(C + Cextra)) per volt of VTH | 0.031 mV rms with independent fingers (mult), 0.106 mV rms with the fingers as one instance (m) |
+| Trim unit | (Q + 2 Cov VDD)/(C + Cextra), Q from the operating point | 0.629 mV at ff_m40_caphigh to 0.805 mV at ss_125_caplow, 0.699 mV at tt_27 |
+| Trim range | 15 units each way | at least 9.4 mV |
+| Untrimmed differential pedestal | mismatch of the bottom-plate switches and the arrays, tt_27, slope Cgg/(2(C + Cextra)) per volt of VTH | 0.030 mV rms with independent fingers (mult), 0.102 mV rms with the fingers as one instance (m) |
 | Jitter bound | dt << 1/(2^B pi fs) | 6.22 ps |
 
 ## 5. Corners
@@ -88,23 +89,23 @@ The table below gives the figures at each characterisation corner. The hold capa
 
 | Corner | T (K) | C (pF) | Cextra (fF) | vn out (uV) | vn in (uV) | Ron main (ohm) | Ron bootstrapped (ohm) | Ron bottom (ohm) | Ron reset (ohm) | Track path R (ohm) | Pedestal (mV) | Trim unit (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_m40 | 233.15 | 1.166 | 96.5 | 71.4 | 77.3 | 36.4 | 44.1 | 207 | 1244 | 251 | 8.13 | 0.695 |
-| tt_27 | 300.15 | 1.166 | 95.9 | 81.0 | 87.7 | 46.3 | 55.6 | 201 | 1209 | 257 | 8.48 | 0.724 |
-| tt_125 | 398.15 | 1.166 | 95.9 | 93.3 | 101.0 | 61.4 | 72.7 | 210 | 1259 | 283 | 8.99 | 0.765 |
-| ss_m40 | 233.15 | 1.166 | 97.3 | 71.4 | 77.3 | 40.7 | 49.7 | 297 | 1783 | 347 | 7.72 | 0.654 |
-| ss_27 | 300.15 | 1.166 | 96.6 | 81.0 | 87.7 | 52.1 | 63.0 | 264 | 1585 | 327 | 8.07 | 0.684 |
-| ss_125 | 398.15 | 1.166 | 97.3 | 93.3 | 101.1 | 69.4 | 82.6 | 257 | 1543 | 340 | 8.58 | 0.725 |
-| ff_m40 | 233.15 | 1.166 | 95.1 | 71.4 | 77.3 | 32.5 | 39.3 | 150 | 902 | 190 | 8.56 | 0.740 |
-| ff_27 | 300.15 | 1.166 | 95.1 | 81.1 | 87.7 | 41.1 | 49.1 | 157 | 941 | 206 | 8.90 | 0.767 |
-| ff_125 | 398.15 | 1.166 | 95.7 | 93.3 | 101.0 | 54.2 | 64.0 | 174 | 1042 | 238 | 9.40 | 0.807 |
-| sf_m40 | 233.15 | 1.166 | 94.7 | 71.5 | 77.3 | 34.9 | 41.9 | 140 | 841 | 182 | 8.50 | 0.734 |
-| sf_27 | 300.15 | 1.166 | 94.2 | 81.1 | 87.6 | 44.3 | 52.7 | 149 | 895 | 202 | 8.84 | 0.763 |
-| sf_125 | 398.15 | 1.166 | 94.7 | 93.4 | 101.0 | 58.5 | 68.8 | 165 | 992 | 234 | 9.34 | 0.804 |
-| fs_m40 | 233.15 | 1.166 | 97.4 | 71.4 | 77.3 | 38.0 | 46.7 | 354 | 2125 | 401 | 7.78 | 0.662 |
-| fs_27 | 300.15 | 1.166 | 97.4 | 81.0 | 87.7 | 48.6 | 59.0 | 299 | 1792 | 358 | 8.13 | 0.689 |
-| fs_125 | 398.15 | 1.166 | 98.2 | 93.2 | 101.1 | 64.6 | 77.3 | 283 | 1697 | 360 | 8.64 | 0.729 |
-| ss_125_caplow | 398.15 | 1.000 | 97.3 | 100.1 | 109.9 | 69.4 | 82.6 | 257 | 1543 | 340 | 9.89 | 0.836 |
-| ff_m40_caphigh | 233.15 | 1.338 | 95.1 | 67.0 | 71.8 | 32.5 | 39.3 | 150 | 902 | 190 | 7.53 | 0.651 |
+| tt_m40 | 233.15 | 1.194 | 114.3 | 70.2 | 76.9 | 36.4 | 44.1 | 207 | 1244 | 251 | 7.85 | 0.671 |
+| tt_27 | 300.15 | 1.194 | 113.6 | 79.6 | 87.2 | 46.3 | 55.6 | 201 | 1209 | 257 | 8.19 | 0.699 |
+| tt_125 | 398.15 | 1.194 | 113.6 | 91.7 | 100.4 | 61.4 | 72.7 | 210 | 1259 | 283 | 8.68 | 0.739 |
+| ss_m40 | 233.15 | 1.194 | 115.1 | 70.1 | 76.9 | 40.7 | 49.7 | 297 | 1783 | 347 | 7.45 | 0.632 |
+| ss_27 | 300.15 | 1.194 | 114.3 | 79.6 | 87.2 | 52.1 | 63.0 | 264 | 1585 | 327 | 7.80 | 0.660 |
+| ss_125 | 398.15 | 1.194 | 115.1 | 91.6 | 100.5 | 69.4 | 82.6 | 257 | 1543 | 340 | 8.29 | 0.700 |
+| ff_m40 | 233.15 | 1.194 | 112.8 | 70.2 | 76.8 | 32.5 | 39.3 | 150 | 902 | 190 | 8.26 | 0.714 |
+| ff_27 | 300.15 | 1.194 | 112.8 | 79.6 | 87.2 | 41.1 | 49.1 | 157 | 941 | 206 | 8.59 | 0.741 |
+| ff_125 | 398.15 | 1.194 | 113.4 | 91.7 | 100.4 | 54.2 | 64.0 | 174 | 1042 | 238 | 9.08 | 0.779 |
+| sf_m40 | 233.15 | 1.194 | 112.5 | 70.2 | 76.8 | 34.9 | 41.9 | 140 | 841 | 182 | 8.20 | 0.709 |
+| sf_27 | 300.15 | 1.194 | 112.0 | 79.7 | 87.1 | 44.3 | 52.7 | 149 | 895 | 202 | 8.53 | 0.736 |
+| sf_125 | 398.15 | 1.194 | 112.5 | 91.7 | 100.4 | 58.5 | 68.8 | 165 | 992 | 234 | 9.02 | 0.776 |
+| fs_m40 | 233.15 | 1.194 | 115.2 | 70.1 | 76.9 | 38.0 | 46.7 | 354 | 2125 | 401 | 7.51 | 0.639 |
+| fs_27 | 300.15 | 1.194 | 115.2 | 79.6 | 87.2 | 48.6 | 59.0 | 299 | 1792 | 358 | 7.85 | 0.665 |
+| fs_125 | 398.15 | 1.194 | 116.0 | 91.6 | 100.5 | 64.6 | 77.3 | 283 | 1697 | 360 | 8.35 | 0.704 |
+| ss_125_caplow | 398.15 | 1.024 | 115.1 | 98.3 | 109.3 | 69.4 | 82.6 | 257 | 1543 | 340 | 9.52 | 0.805 |
+| ff_m40_caphigh | 233.15 | 1.369 | 112.8 | 65.9 | 71.3 | 32.5 | 39.3 | 150 | 902 | 190 | 7.28 | 0.629 |
 
 ## 6. Notes
 
@@ -112,8 +113,8 @@ The bottom-plate switch has its body tied to its source, because with the body a
 
 The channel charge of the bottom-plate switch and of the trim dummies is the sum of the drain and source charges of the kit's capacitance model at the on-bias. That model inverts the channel well below the current threshold VTH, so WLCox(VGS - VTH) would give about half the charge of a bottom-plate finger and a fifth of a dummy's. The gate of the bottom-plate switch falls in about 0.1 ns, faster than the held node can follow through the switch, so the overlap couples the whole gate swing onto the held node.
 
-The switches to VCM keep a gate at VDD. The track path stays 1.82 times below the bound at the worst of the corners and crossings (ff_125_1v62), and the residue of a quarter full-scale step at the end of track is at most 0.0029 LSB, so no VCM switch needs a boosted gate.
+The switches to VCM keep a gate at VDD. The track path stays 1.78 times below the bound at the worst of the corners and crossings (ff_125_1v62), and the residue of a quarter full-scale step at the end of track is at most 0.0037 LSB, so no VCM switch needs a boosted gate.
 
 The kit's model draws one VTH offset for each instance of nfet_01v8, so a switch written with m = N fingers has the mismatch of a single finger. Written with mult = N, each finger is drawn on its own, which is the physical case.
 
-The fixed part of the bootstrap gate node (Cfix) is an allowance until the bootstrapped switch is extracted. The held node's extra capacitance takes the metal 3 plate of the array on the held node, which is the larger of the two plates' parasitics.
+The fixed part of the bootstrap gate node (Cfix) is an allowance until the bootstrapped switch is extracted. The held node's extra capacitance takes the metal 3 plate of the array on the held node, which is the larger of the two plates' parasitics, as drawn with its MiM enclosure and the stub across its channel. Its routing is the drawn wiring of one side (210.9 um of 0.5 um metal 2, 43.1 um of 1.0 um metal 3, 26.4 um of 0.5 um metal 3, 6.8 um of 0.3 um metal 2), each wire's metal taken to substrate over its area and both edges.
