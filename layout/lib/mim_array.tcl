@@ -77,6 +77,12 @@ proc prim::mim_plate {x y w l cw cl} {
 #   plates meet in metal 3 buses below the array, the top plates in metal
 #   4 buses on its right, and the dummy buses are joined at the lower
 #   right corner.
+#   Trimmed (-trim 1), the held-node wiring is cut to what the units need:
+#   P and N tracks stop at their highest unit, only columns of dummies
+#   carry a dummy track, the other dummies join their row neighbours in
+#   metal 3, and the bottom buses run P, N, dummy downwards.
+#   Returns the width, the height and each bottom bus as letter -> {centre
+#   y, left x, right x}.
 proc prim::mim_array {args} {
     variable mim_nets
     variable mim_tracks
@@ -185,8 +191,13 @@ proc prim::mim_array {args} {
             set c 0
             foreach run $runs {
                 set last [expr {$c + [string length $run] - 1}]
-                if {[string index $run 0] eq "D" &&
-                        ![llength [lmap k $dummy_columns {expr {$k >= $c && $k <= $last ? $k : [continue]}}]]} {
+                set reached 0
+                foreach k $dummy_columns {
+                    if {$k >= $c && $k <= $last} {
+                        set reached 1
+                    }
+                }
+                if {[string index $run 0] eq "D" && !$reached} {
                     error "mim_array: trimmed, the dummies of map row $index from column $c reach no column of dummies"
                 }
                 set c [expr {$last + 1}]

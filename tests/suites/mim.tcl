@@ -30,6 +30,19 @@ case mim_map_short_row {
     mim_refused mim_map_short_row {mim_array: map row 1 has 2 units, expected 3}
 }
 
+case mim_trim_flag {
+    mim_refused mim_trim_flag {mim_array: trim must be 0 or 1 \(got 2\)}
+}
+case mim_trim_unreached {
+    mim_refused mim_trim_unreached {mim_array: trimmed, the dummies of map row 0 from column 0 reach no column of dummies}
+}
+case mim_trimmed {
+    lassign [magic_build mim_trimmed $mim_cases] code output
+    if {$code != 0 || ![regexp {Magic DRC errors: 0\M} $output]} {
+        error "the trimmed array does not build clean: [lindex [split $output \n] end]"
+    }
+}
+
 case mim_small {
     lassign [magic_build mim_small $mim_cases] code output
     if {$code != 0 || ![regexp {Magic DRC errors: 0\M} $output]} {
