@@ -73,7 +73,44 @@ The figures below were made by `signoff sim signoff/sampler.toml held_caps --sch
 | ss_125 (res high, cap low) | 1006.0 | 19.492 | 0 |
 | ff_m40 (res low, cap high) | 1317.9 | 17.247 | 0 |
 
-The hand check `tclsh hand/hold_check.tcl` runs the bench on the extracted netlist at the three corners. It compares the capacitance between the plates of each side with the hand value from the kit's area and perimeter terms (within 5 %), and the extra capacitance of each held node with the hand analysis's Cextra less the 50 fF bench load, which the extracted netlist does not carry (within 25 %). Every comparison prints both values and the difference. On the schematic the plates agree exactly, and the own test `hold_schematic_devices` finds 18.692 fF of switch and dummy capacitance at tt_27 against 18.030 fF by hand (3.7 % above). The check has not been run on a layout of this branch, because the sampler has no layout here yet.
+The hand check `tclsh hand/hold_check.tcl` runs the bench on the extracted netlist at the three corners. It compares the capacitance between the plates of each side with the hand value from the kit's area and perimeter terms (within 5 %), and the extra capacitance of each held node with the hand analysis's Cextra less the 50 fF bench load, which the extracted netlist does not carry (within 25 %). Every comparison prints both values and the difference. On the schematic the plates agree exactly, and the own test `hold_schematic_devices` finds 18.692 fF of switch and dummy capacitance at tt_27 against 18.030 fF by hand (3.7 % above).
+
+### 6.1 Held node wiring of the layout
+
+The held node of each side is drawn as follows. The MiM array is built with the trimmed wiring of `prim::mim_array` (`-trim 1`). Each P or N track on metal 2 starts at its own bus and ends at the highest unit it serves, so a column without a unit of that side carries no track, and the four tracks of a side reach 210.9 um in all. Only the two columns of dummies carry a dummy track, and every other dummy joins its row neighbour in metal 3, so no VSS track runs beside a held-node track. The bottom buses run only between the first and the last track of their side, in the order P, N and dummy downwards. The N bus lies 1.2 um from the dummy bus and from the P bus, as far as the P bus lies from the bottom row of dummy plates. The VSS plate that was drawn under the N bus to match it to the P bus is removed. Instead, the array is placed 5.1 um right of the axis, so that the P bus ends as far right of the axis as the N bus starts left of it, and both buses are 43.1 um long. Both held nodes drop on mirror lines 4.0 um outside the first P track, and cross the p-tap ring and the dummy bus on metal 2. The wire from the bottom-plate switch over the trim dummies ends at the outermost dummy.
+
+The table below gives the metal on OUTP in Magic's extraction of `build/gds/sampler.gds` (`extract all` in the kit's default style), at commit 47fd9ef before the change and at commit 161f3e6 after it. OUTN carries the same metal 3 and 112.1 um2 of metal 2 with 461.5 um of edge after the change.
+
+| Layer on OUTP | Area before (um2) | Edge before (um) | Area after (um2) | Edge after (um) |
+|---|---|---|---|---|
+| Metal 2 | 237.9 | 962.4 | 108.3 | 448.3 |
+| Metal 3 | 718.8 | 567.7 | 672.9 | 460.2 |
+
+The figures below were made at both commits by `make build/gds/sampler.gds`, `signoff run signoff/sampler.toml -j 2 --only drc,lvs,pex` and `signoff sim signoff/sampler.toml held_caps`. DRC, LVS and the extraction pass at both commits. `make checks` finds every guard ring closed and the array in common-centroid order after the change.
+
+| Corner | held_p before (fF) | held_n before (fF) | held_mismatch before (%) | held_p after (fF) | held_n after (fF) | held_mismatch after (%) |
+|---|---|---|---|---|---|---|
+| tt_27 | 163.99 | 163.59 | 0.2440 | 97.058 | 97.578 | 0.5341 |
+| ss_125 (res high, cap low) | 167.64 | 167.24 | 0.2387 | 100.71 | 101.23 | 0.5148 |
+| ff_m40 (res low, cap high) | 160.27 | 159.87 | 0.2497 | 93.334 | 93.854 | 0.5553 |
+
+The extra capacitance of each held node falls by 66 to 67 fF, and held_mismatch stays within its 1 % at every corner. The extraction capacitors on OUTP sum to 91.2 fF after the change, against 159.8 fF before. Of them 36.0 fF go to VSS (106.3 fF before), 27.9 fF to TOPP (29.7 fF), 15.3 fF to OUTN (10.0 fF), 5.2 fF to TOPN (6.8 fF) and 3.7 fF to VCM (3.7 fF). The coupling to OUTN grows, because the two sides' tracks now share their channels 1.1 um apart without a dummy track between them, and the N tracks cross the P bus. About 13 fF of the coupling to TOPP is the kit's metal 4 to metal 3 area term over the MiM contact pads of the eight units, where the capacitor's own top plate shields the bottom plate.
+
+### 6.2 Hand comparison on the layout
+
+The hand analysis takes the bottom plate of each unit as drawn, which is the metal 3 of the plate with its MiM enclosure (8.63 um square at the 8.35 um unit) and the stub of 1.0 x 2.5 um across its channel, with the kit's metal 3 area and perimeter terms. This gives 20.6 fF a side at 8.35 um, against 17.9 fF for the bare unit before. The routing is the drawn wiring of one side, which is 210.9 um of 0.5 um metal 2 tracks, 43.1 um of 1.0 um metal 3 bus, 26.4 um of 0.5 um metal 3 from the bottom-plate switch and 6.8 um of 0.3 um metal 2 under the dummy bus, each taken to substrate over its area and both edges with the kit's terms. This gives 24.7 fF, against the 10 fF allowance before.
+
+The table below gives the hand comparison of `tclsh tests/run.tcl hold_check` (case `hold_built_extra`). The hand figure is Cextra less the 50 fF bench load. The figures before the change are the held_caps figures of section 6.1 against the hand analysis of commit 47fd9ef.
+
+| Corner | Extracted before (fF) | Hand before (fF) | Difference before | Extracted after, OUTP and OUTN (fF) | Hand after (fF) | Difference after |
+|---|---|---|---|---|---|---|
+| tt_27 | 164.0 | 45.9 | +257 % | 97.1 and 97.6 | 63.3 | +53.3 % and +54.1 % |
+| ss_125 | 167.6 | 47.3 | +254 % | 100.7 and 101.2 | 64.8 | +55.5 % and +56.3 % |
+| ff_m40 | 160.3 | 45.1 | +255 % | 93.3 and 93.9 | 62.5 | +49.2 % and +50.1 % |
+
+The case still fails its 25 % and stays listed in `tests/misses`. The hand counts each plate and wire to substrate only, while the extraction also counts the coupling to the top plates, to the other held node and to VCM (about 52 fF on OUTP at tt_27). The comparison of the plates (`hold_built_capacitor`) passes with +2.1 to +2.8 %.
+
+With the drawn plate and routing, the hand Cextra at ss_125 is 115.1 fF with the load, and the hand noise sizing asks for a unit of 8.45 um instead of the drawn 8.35 um. At the drawn unit the input-referred noise by hand at ss_125 with low capacitance is about 110.7 uV against the 110 uV target. The layout and the schematic keep the 8.35 um unit. Whether to grow the unit is open, and the noise bench on the extracted netlist has not been run.
 
 ## 7. Planted faults
 
