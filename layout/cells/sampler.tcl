@@ -312,8 +312,8 @@ proc sampler::array {} {
         boot::stack 1 3 $x_via $y
     }
 
-    # Held nodes down through the ring, P under the corner dummy and N as
-    # its mirror
+    # Held nodes down through the ring, P under the dummy column and N on
+    # its mirror line
     set x_exit [paint::snap [expr {$x0 + $p_start - $drop}]]
     boot::horizontal m3 $x_exit [expr {$x0 + $p_start}] [get bus_P] $bus
     boot::horizontal m3 [expr {$x0 + $n_end}] [expr {-$x_exit}] [get bus_N] $bus
@@ -425,6 +425,8 @@ proc sampler::side {side} {
     set x_held [expr {$x1 + 0.3}]
     boot::stack 1 3 $x_held $y_held
     boot::horizontal m3 [tcl::mathfunc::min $x_exit {*}$drain_x] $x_held $y_held 0.5
+
+    # Up through the ring and under the dummy bus on metal 2
     set y_hop [expr {[lindex $ring 1] - 0.6}]
     boot::vertical m3 $x_exit $y_held $y_hop 0.5
     boot::via 2 $x_exit $y_hop
