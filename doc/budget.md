@@ -45,8 +45,8 @@ The table below counts the simulated clock periods of one run of `signoff/sample
 
 `signoff run signoff/sampler.toml -j 2` at commit 89d5f3a, on the layout extracted with capacitance only, took 24 min 13 s on two cores (spec 1207 s, faults 245 s). The 1233 built periods at 1.9 s a period come to 39 CPU minutes, or 20 minutes on two cores, which agrees with the spec's 1207 s. With wire resistance the same periods at 48 s would take about 8.2 hours on two cores, so the sampler is signed off with capacitance only (`tool:` row `sampler:pex`), and `signoff/sampler_rc.toml` runs the Ron and pedestal benches with wire resistance by hand.
 
-The last whole CI run before the layout, `.ci/run` on a clean clone at commit 4a4de41, took 1962 s, of which the sampler's sign-off on its schematic took about 9 minutes. The sign-off on the layout adds about 15 minutes to it, for about 48 minutes in all. The benches not built yet would add about 378 periods, or about 6 minutes on two cores, which leaves some 6 minutes of the 60.
+The last whole CI run before the layout, `.ci/run` on a clean clone at commit 4a4de41, took 1962 s, of which the sampler's sign-off on its schematic took about 9 minutes. The first whole CI run with the sampler on its layout, `.ci/run` on a clean clone at commit cdec65b, took 2872 s (47.9 minutes) on this machine, with other runs beside it. In it the own tests passed 501 cases, and the sampler's sign-off took spec 1220 s and faults 232 s. The benches not built yet would add about 378 periods, or about 6 minutes on two cores, which leaves about 6 minutes of the 60.
 
 ## 5. Measurements still owed
 
-The periods of the benches that are not built yet are the plan's, not measured. The CI time with the sampler on its layout is measured by the next whole CI run.
+The periods of the benches that are not built yet are the plan's, not measured. Once they are built the CI run is near its 60 minutes, and the benches, not the corners or the samples, must then get shorter.

@@ -130,7 +130,7 @@ The own test `pedestal_disconnected_trim` runs the pedestal bench on the schemat
 
 ## 8. Wire resistance
 
-The sign-off extracts the sampler with capacitance only. With wire resistance the netlist has 8847 resistors, and the Ron bench took 48 s a simulated clock period against 1.9 s with capacitance only (`signoff sim` of the Ron bench at tt_27 with a configuration of each kind kept out of the repository, on the GDS of branch i13-layout at commit 541d8dd). The sign-off's 1233 simulated periods would take about 8 hours on two cores, so the choice is held by the `tool:` row `sampler:pex` and the row `eupsamplecells:run:rc_extraction` of `signoff/pending`. The configuration `signoff/sampler_rc.toml` keeps wire resistance and is run by hand. `signoff sim signoff/sampler_rc.toml ron -j 3` at commit 89d5f3a gave the figures below, 23 min on three cores.
+The sign-off extracts the sampler with capacitance only. With wire resistance the netlist has 8847 resistors, and the Ron bench took 48 s a simulated clock period against 1.9 s with capacitance only (`signoff sim` of the Ron bench at tt_27 with a configuration of each kind kept out of the repository, on the GDS of branch i13-layout at commit 541d8dd). The sign-off's 1233 simulated periods would take about 8 hours on two cores, so the choice is held by the `tool:` row `sampler:pex` and the row `eupsamplecells:run:rc_extraction` of `signoff/pending`. The configuration `signoff/sampler_rc.toml` keeps wire resistance and is run by hand. `signoff sim signoff/sampler_rc.toml ron -j 3` at commit 89d5f3a gave the figures below, 23 min on three cores, on the layout before the held-node wiring of section 6.1.
 
 | Corner | Ron max, R and C (ohm) | Ron max, C only (ohm) | Bottom-plate Ron, R and C (ohm) | VGS smallest, R and C (V) |
 |---|---|---|---|---|
@@ -138,7 +138,16 @@ The sign-off extracts the sampler with capacitance only. With wire resistance th
 | ss_125 | 144.57 | 100.96 | 247.3 | 1.3822 |
 | ff_m40 | 89.21 | 45.62 | 164.8 | 1.4559 |
 
-Wire resistance adds 43 to 44 ohm to the main switch's path, so the row of 200 ohm is met with 55 ohm of margin at ss_125. The FFT bench with wire resistance would take about 2.6 hours a corner and was not run.
+Wire resistance adds 43 to 44 ohm to the main switch's path, so the row of 200 ohm is met with 55 ohm of margin at ss_125.
+
+`signoff sim signoff/sampler_rc.toml pedestal --corner tt_27,ss_125 -j 2 --samples 0` at commit bb4e2c4, with the bench's time-out raised to 90 minutes in that configuration, gave the figures below in 43 min on two cores. Both runs were made on the layout before the held-node wiring of section 6.1, and ff_m40 and the mismatch samples were not run.
+
+| Corner | untrimmed (mV) | Chosen code | trimmed (mV) | residue_span (mV) | trim_range (mV) | Trim unit (mV) |
+|---|---|---|---|---|---|---|
+| tt_27 | 0.0218 | 0 | 0.0212 | 0.3882 | 11.541 | 0.7695 |
+| ss_125 | 0.0240 | 0 | 0.0240 | 0.4353 | 12.949 | 0.8633 |
+
+With wire resistance the trim figures move by less than 0.2 % from those with capacitance only on the same layout, and the systematic pedestal falls from about 0.03 to about 0.02 mV. The FFT bench with wire resistance would take about 2.6 hours a corner and was not run.
 
 ## 9. Run time
 
