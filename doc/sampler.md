@@ -6,7 +6,7 @@ The sampler is a differential bottom-plate track-and-hold for a 10-bit converter
 
 Each side carries a 4-bit trim of dummy switches of 8, 4, 2 and 1 units of 0.86 um at L = 0.15 um on its held node, drain and source both on that node and body at VSS. A set bit passes the bottom-plate phase to its dummy's gate, so that the dummy's gate falls after the bottom-plate switch is off and its channel charge lands on the held node. A cleared bit holds the gate at VSS. A signed trim code c sets TRIMN to c for c > 0 and TRIMP to -c for c < 0.
 
-The schematic is `cells/sampler.spice`. The layout (`layout/cells/sampler.tcl`) is 105.60 x 129.18 um (13641 um2) and symmetric about its vertical axis. Both sides share one 6 x 6 common-centroid MiM array, in which the P and N units alternate in the inner 4 x 4 and a ring of dummy units on VSS surrounds them, all inside a p-tap guard ring on VSS. Each bootstrapped switch is built from its own generator, placed once a side (the N side mirrored) and sits in its own n-well guard ring. The bottom-plate and reset switches share one p-well island on the axis with their body on VCM. The trims are mirrored, and the clock generator sits on the axis. The main switch gate of each side is joined to its bootstrap node by a strap drawn in the sampler, so that a fault can cut one side alone.
+The schematic is `cells/sampler.spice`. The layout (`layout/cells/sampler.tcl`) covers 13831 um2 and symmetric about its vertical axis. Both sides share one 6 x 6 common-centroid MiM array, in which the P and N units alternate in the inner 4 x 4 and a ring of dummy units on VSS surrounds them, all inside a p-tap guard ring on VSS. Each bootstrapped switch is built from its own generator, placed once a side (the N side mirrored) and sits in its own n-well guard ring. The bottom-plate and reset switches share one p-well island on the axis with their body on VCM. The trims are mirrored, and the clock generator sits on the axis. The main switch gate of each side is joined to its bootstrap node by a strap drawn in the sampler, so that a fault can cut one side alone.
 
 ## 2. Pins
 
@@ -27,15 +27,15 @@ The top cell also labels the top plates TOPP and TOPN, and the main switch gate 
 
 ## 3. Characteristics
 
-The figures below were made by `signoff run signoff/sampler.toml -j 2` at commit 89d5f3a on the extracted layout, with capacitance only (section 8 gives the reason and the figures with wire resistance). Ron is read on the positive side by `benches/ron_sampler.sp` with the post `benches/ron.tcl`, beside the bottom-plate switch's Ron. SFDR is the lowest of the three FFT runs at signed codes -15, 0 and +15 (`benches/fft.sp` with `benches/fft.tcl`, 1.0 Vpp differential at 31/64 fs, 64 samples each read at the end of its hold phase). The trim figures come from the pedestal bench (`benches/pedestal.sp` with `benches/pedestal.tcl`).
+The figures below were made by `signoff run signoff/sampler.toml -j 2` at commit 2bed688 on the extracted layout, with capacitance only (section 8 gives the reason and the figures with wire resistance). Ron is read on the positive side by `benches/ron_sampler.sp` with the post `benches/ron.tcl`, beside the bottom-plate switch's Ron. SFDR is the lowest of the three FFT runs at signed codes -15, 0 and +15 (`benches/fft.sp` with `benches/fft.tcl`, 1.0 Vpp differential at 31/64 fs, 64 samples each read at the end of its hold phase). The trim figures come from the pedestal bench (`benches/pedestal.sp` with `benches/pedestal.tcl`).
 
 | Corner | Ron max (ohm) | Bottom-plate Ron (ohm) | SFDR at -15 / 0 / +15 (dB) | SFDR (dB) | Trim unit (mV) | residue_span (mV) | trim_range (mV) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 66.31 | 178.8 | 94.40 / 93.20 / 93.54 | 93.20 | 0.7684 | 0.3875 | 11.5239 |
-| ss_125 (res high, cap low) | 100.96 | 221.5 | 85.16 / 85.79 / 85.07 | 85.07 | 0.8600 | 0.4336 | 12.8967 |
-| ff_m40 (res low, cap high) | 45.62 | 137.8 | 92.19 / 91.32 / 91.99 | 91.32 | 0.7033 | 0.3546 | 10.5472 |
+| tt_27 | 66.32 | 179.0 | 92.71 / 92.15 / 94.08 | 92.15 | 0.8042 | 0.4070 | 12.0609 |
+| ss_125 (res high, cap low) | 100.98 | 221.8 | 83.95 / 84.79 / 84.02 | 83.95 | 0.9049 | 0.4579 | 13.5712 |
+| ff_m40 (res low, cap high) | 45.63 | 137.9 | 91.55 / 91.56 / 91.42 | 91.42 | 0.7326 | 0.3708 | 10.9872 |
 
-The limits are 200 ohm for Ron, at least 62 dB of SFDR, at most 0.5 mV of residue_span and the project's own bound of at least 7.5 mV of trim_range. Every row is met at the three corners. On the schematic (commit 393f620) the same benches gave Ron of 62.03, 93.77 and 43.23 ohm and SFDR of 93.01, 91.06 and 90.11 dB, so the layout costs 6 dB of SFDR at ss_125 and little elsewhere. The area row, a stretch row of at most 20000 um2, is met with 13641 um2.
+The limits are 200 ohm for Ron, at least 62 dB of SFDR, at most 0.5 mV of residue_span and the project's own bound of at least 7.5 mV of trim_range. Every row is met at the three corners. On the schematic (commit 393f620) the same benches gave Ron of 62.03, 93.77 and 43.23 ohm and SFDR of 93.01, 91.06 and 90.11 dB, so the layout costs 7 dB of SFDR at ss_125 and little elsewhere. The held-node wiring of section 6.1 raised the trim unit by 4 to 5 % against the layout before it (0.7684, 0.8600 and 0.7033 mV at commit 89d5f3a), which takes residue_span at ss_125 from 0.4336 to 0.4579 mV, closer to its 0.5 mV. The area row, a stretch row of at most 20000 um2, is met with 13831 um2.
 
 ## 4. Pedestal and trim calibration
 
@@ -43,25 +43,25 @@ The pedestal bench walks all 31 signed codes in one transient, one hold phase ea
 
 | Corner or sample | untrimmed (mV) | Chosen code | trimmed (mV) | residue_span (mV) | Positive side (mV) | Negative side (mV) |
 |---|---|---|---|---|---|---|
-| tt_27 | 0.0318 | 0 | 0.0317 | 0.3875 | -9.7939 | -9.7621 |
-| ss_125 | 0.0351 | 0 | 0.0351 | 0.4336 | -10.9943 | -10.9592 |
-| ff_m40 | 0.0288 | 0 | 0.0289 | 0.3546 | -8.8696 | -8.8408 |
-| tt_27 sample 1 | 0.0273 | 0 | 0.0273 | 0.3986 | -9.7787 | -9.7514 |
-| tt_27 sample 2 | 0.0303 | 0 | 0.0302 | 0.4001 | -9.7885 | -9.7582 |
-| tt_27 sample 3 | 0.0287 | 0 | 0.0287 | 0.3933 | -9.8045 | -9.7758 |
-| tt_27 sample 4 | 0.0511 | 0 | 0.0510 | 0.3984 | -9.7971 | -9.7460 |
-| tt_27 sample 5 | 0.0080 | 0 | 0.0082 | 0.4033 | -9.7635 | -9.7555 |
-| tt_27 sample 6 | 0.0471 | 0 | 0.0472 | 0.3950 | -9.7907 | -9.7436 |
-| tt_27 sample 7 | 0.0014 | 0 | 0.0015 | 0.3896 | -9.7495 | -9.7509 |
-| tt_27 sample 8 | 0.0109 | 0 | 0.0108 | 0.3919 | -9.7812 | -9.7703 |
+| tt_27 | 0.0053 | 0 | 0.0053 | 0.4070 | -9.8908 | -9.8855 |
+| ss_125 | 0.0067 | 0 | 0.0068 | 0.4579 | -11.1692 | -11.1625 |
+| ff_m40 | 0.0044 | 0 | 0.0044 | 0.3708 | -8.9168 | -8.9124 |
+| tt_27 sample 1 | 0.0563 | 0 | 0.0564 | 0.4124 | -9.8455 | -9.9017 |
+| tt_27 sample 2 | 0.0006 | 0 | 0.0006 | 0.4258 | -9.8703 | -9.8709 |
+| tt_27 sample 3 | 0.0157 | 0 | 0.0157 | 0.4142 | -9.8722 | -9.8879 |
+| tt_27 sample 4 | 0.0118 | 0 | 0.0118 | 0.4188 | -9.9032 | -9.8913 |
+| tt_27 sample 5 | 0.0188 | 0 | 0.0188 | 0.4268 | -9.8926 | -9.9115 |
+| tt_27 sample 6 | 0.0363 | 0 | 0.0362 | 0.4356 | -9.9280 | -9.8917 |
+| tt_27 sample 7 | 0.0222 | 0 | 0.0220 | 0.4114 | -9.8946 | -9.8724 |
+| tt_27 sample 8 | 0.0069 | 0 | 0.0069 | 0.4190 | -9.8661 | -9.8591 |
 
-The trimmed pedestal is at most 0.0510 mV over the eight samples (sample 4) and 0.0351 mV over the corners, against the limit of 0.5 mV. Every corner and sample takes code zero, because the differential pedestal at code zero is already far smaller than half a trim unit. The layout leaves a systematic differential pedestal of about 0.03 mV, which the schematic does not have (0.0003 mV at tt_27). The extraction draws each finger as a device of its own, so its mismatch averages over the fingers, and the untrimmed spread of the eight samples is 0.031 mV rms against 0.1145 mV rms on the schematic, where each switch's fingers are one instance. The hand analysis gives 0.031 mV rms with independent fingers and 0.106 mV rms with the fingers as one instance.
+The trimmed pedestal is at most 0.0564 mV over the eight samples (sample 1) and 0.0068 mV over the corners, against the limit of 0.5 mV. Every corner and sample takes code zero, because the differential pedestal at code zero is already far smaller than half a trim unit. The layout before the held-node wiring of section 6.1 left a systematic differential pedestal of about 0.03 mV (commit 89d5f3a), and the mirror-matched wiring takes it to 0.004 to 0.007 mV. The extraction draws each finger as a device of its own, so its mismatch averages over the fingers, and the untrimmed spread of the eight samples is 0.027 mV rms against 0.1145 mV rms on the schematic, where each switch's fingers are one instance. The hand analysis gives 0.031 mV rms with independent fingers and 0.106 mV rms with the fingers as one instance.
 
 The deck sets reltol 1e-5 and vntol 1e-7. `tclsh hand/pedestal_check.tcl tolerance` ran sample 8 at tt_27 on the schematic with both tolerances ten times tighter, and `trimmed` moved from 0.2385 to 0.2374 mV, by 0.0011 mV against the 0.05 mV allowed. That run was made before the merge with the stress-sized bootstrapped switch and was not repeated on the extracted layout.
 
 ## 5. Hand comparisons
 
-The hand analysis (`make hand`, printed in the hand analysis of the sampler) takes the channel charge of each switch from an operating point. It gives a trim unit of 0.724, 0.836 and 0.651 mV at tt_27, ss_125 with low capacitance and ff_m40 with high capacitance. The schematic bench gave 0.7462, 0.8530 and 0.6734 mV (commit 393f620), and the extracted layout 0.7684, 0.8600 and 0.7033 mV (section 3), so the hand unit is 3 to 8 % low. It gives a pedestal per side of 8.48 mV at tt_27 against 8.58 mV on the schematic and 9.79 mV on the extracted layout (13 % above hand). The own test `pedestal_hand_corners` compares the hand trim unit and pedestal per side with the schematic bench within 25 % at the three corners.
+The hand analysis (`make hand`, printed in the hand analysis of the sampler) takes the channel charge of each switch from an operating point. It gives a trim unit of 0.724, 0.836 and 0.651 mV at tt_27, ss_125 with low capacitance and ff_m40 with high capacitance. The schematic bench gave 0.7462, 0.8530 and 0.6734 mV (commit 393f620), and the extracted layout 0.8042, 0.9049 and 0.7326 mV (section 3), so the hand unit is 3 to 11 % low. It gives a pedestal per side of 8.48 mV at tt_27 against 8.58 mV on the schematic and 9.89 mV on the extracted layout (17 % above hand). The own test `pedestal_hand_corners` compares the hand trim unit and pedestal per side with the schematic bench within 25 % at the three corners.
 
 ## 6. Held node capacitance
 
@@ -98,6 +98,8 @@ The figures below were made at both commits by `make build/gds/sampler.gds`, `si
 
 The extra capacitance of each held node falls by 66 to 67 fF, and held_mismatch stays within its 1 % at every corner. The extraction capacitors on OUTP sum to 91.2 fF after the change, against 159.8 fF before. Of them 36.0 fF go to VSS (106.3 fF before), 27.9 fF to TOPP (29.7 fF), 15.3 fF to OUTN (10.0 fF), 5.2 fF to TOPN (6.8 fF) and 3.7 fF to VCM (3.7 fF). The coupling to OUTN grows, because the two sides' tracks now share their channels 1.1 um apart without a dummy track between them, and the N tracks cross the P bus. About 13 fF of the coupling to TOPP is the kit's metal 4 to metal 3 area term over the MiM contact pads of the eight units, where the capacitor's own top plate shields the bottom plate.
 
+The sign-off of section 3 (`signoff run signoff/sampler.toml -j 2` at commit 2bed688) measured `held_mismatch` at 0.5341, 0.5148 and 0.5553 % at tt_27, ss_125 and ff_m40, the same as the table above.
+
 ### 6.2 Hand comparison on the layout
 
 The hand analysis takes the bottom plate of each unit as drawn, which is the metal 3 of the plate with its MiM enclosure (8.63 um square at the 8.35 um unit) and the stub of 1.0 x 2.5 um across its channel, with the kit's metal 3 area and perimeter terms. This gives 20.6 fF a side at 8.35 um, against 17.9 fF for the bare unit before. The routing is the drawn wiring of one side, which is 210.9 um of 0.5 um metal 2 tracks, 43.1 um of 1.0 um metal 3 bus, 26.4 um of 0.5 um metal 3 from the bottom-plate switch and 6.8 um of 0.3 um metal 2 under the dummy bus, each taken to substrate over its area and both edges with the kit's terms. This gives 24.7 fF, against the 10 fF allowance before.
@@ -116,7 +118,7 @@ With the drawn plate and routing, the hand Cextra at ss_125 is 115.1 fF with the
 
 ## 7. Planted faults
 
-The run of section 3 plants five faults, each a patch under `tests/faults/` whose build remakes the sampler's GDS, and catches all five (faults 5 of 5, 245 s).
+The run of section 3 plants five faults, each a patch under `tests/faults/` whose build remakes the sampler's GDS, and catches all five (faults 5 of 5, 328 s).
 
 | Fault | What the patch plants | Caught by |
 |---|---|---|
@@ -147,11 +149,11 @@ Wire resistance adds 43 to 44 ohm to the main switch's path, so the row of 200 o
 | tt_27 | 0.0218 | 0 | 0.0212 | 0.3882 | 11.541 | 0.7695 |
 | ss_125 | 0.0240 | 0 | 0.0240 | 0.4353 | 12.949 | 0.8633 |
 
-With wire resistance the trim figures move by less than 0.2 % from those with capacitance only on the same layout, and the systematic pedestal falls from about 0.03 to about 0.02 mV. The FFT bench with wire resistance would take about 2.6 hours a corner and was not run.
+With wire resistance the trim figures move by less than 0.5 % from those with capacitance only on the same layout (`signoff run signoff/sampler.toml -j 2` at commit 89d5f3a), and the systematic pedestal falls from about 0.03 to about 0.02 mV. The FFT bench with wire resistance would take about 2.6 hours a corner and was not run.
 
 ## 9. Run time
 
-The sampler's sign-off took 24 min 13 s on two cores in the run of section 3 (spec 1207 s, faults 245 s). `doc/budget.md` gives the seconds per clock period and the CI time.
+The sampler's sign-off took 28 min 0 s on two cores in the run of section 3 (spec 1351 s, faults 328 s), with other runs beside it on the machine. The run at commit 89d5f3a, before the held-node wiring, took 24 min 13 s (spec 1207 s, faults 245 s). `doc/budget.md` gives the seconds per clock period and the CI time.
 
 ## 10. Open items
 
