@@ -17,7 +17,7 @@ LIB      := $(wildcard layout/lib/*.tcl) layout/build.tcl
 RUNS     := primitives bootswitch sampler
 
 # Cells whose guard rings make checks reads back
-RING_CELLS := ring_test bootswitch sampler
+RING_CELLS := ring_test bootswitch vcmboost sampler
 
 # Plate nets of each side of the sampler's hold capacitor array
 SAMPLER_NETS := P TOPP OUTP N TOPN OUTN D VSS VSS
@@ -43,8 +43,9 @@ build/gds/%.gds: layout/cells/%.tcl $(LIB)
 	    { cat build/log/$*.build.log; exit 1; }
 	@grep '^build:' build/log/$*.build.log
 
-# The sampler places the bootstrapped switch built from its own generator
-build/gds/sampler.gds: layout/cells/bootswitch.tcl
+# The sampler places the bootstrapped switch and the gate drive of the
+# switches to VCM, each built from its own generator
+build/gds/sampler.gds: layout/cells/bootswitch.tcl layout/cells/vcmboost.tcl
 
 # Hand analysis, rewritten whole from its script
 hand:

@@ -73,13 +73,17 @@ XBOOTN  VDD        VSS        TRACK      INN        TOPN       bootswitch
 XCHP    TOPP       OUTP       sky130_fd_pr__cap_mim_m3_1 W=8.35 L=8.35 m=8
 XCHN    TOPN       OUTN       sky130_fd_pr__cap_mim_m3_1 W=8.35 L=8.35 m=8
 
+* Gate drive of the switches to VCM, about VCM + VDD when on
+XBOOSTB VDD        VSS        BOTTOM     VCM        BOTTOMG    vcmboost
+XBOOSTR VDD        VSS        HOLD       VCM        HOLDG      vcmboost
+
 * Bottom-plate switches
-XMBP    OUTP       BOTTOM     VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=12
-XMBN    OUTN       BOTTOM     VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=12
+XMBP    OUTP       BOTTOMG    VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=12
+XMBN    OUTN       BOTTOMG    VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=12
 
 * Reset switches, top plates to VCM in hold
-XMRP    TOPP       HOLD       VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=2
-XMRN    TOPN       HOLD       VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=2
+XMRP    TOPP       HOLDG      VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=2
+XMRN    TOPN       HOLDG      VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=2
 
 * ----------------------------------------------------------------------------
 * Trim
@@ -88,58 +92,58 @@ XMRN    TOPN       HOLD       VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.
 * A set bit passes the bottom-plate phase to its dummy's gate through two
 * gate delays, so the dummy's gate falls only once the bottom-plate switch
 * is off. A cleared bit holds the gate at VSS.
-XTP3N1  DUMMYBP3   BOTTOM     NANDP3     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTP3N1  DUMMYBP3   TRACK      NANDP3     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP3N2  NANDP3     TRIMP3     VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XTP3P1  DUMMYBP3   BOTTOM     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTP3P1  DUMMYBP3   TRACK      VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTP3P2  DUMMYBP3   TRIMP3     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTP3N3  DUMMYP3    DUMMYBP3   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP3P3  DUMMYP3    DUMMYBP3   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
-XTP2N1  DUMMYBP2   BOTTOM     NANDP2     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTP2N1  DUMMYBP2   TRACK      NANDP2     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP2N2  NANDP2     TRIMP2     VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XTP2P1  DUMMYBP2   BOTTOM     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTP2P1  DUMMYBP2   TRACK      VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTP2P2  DUMMYBP2   TRIMP2     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTP2N3  DUMMYP2    DUMMYBP2   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP2P3  DUMMYP2    DUMMYBP2   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
-XTP1N1  DUMMYBP1   BOTTOM     NANDP1     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTP1N1  DUMMYBP1   TRACK      NANDP1     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP1N2  NANDP1     TRIMP1     VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XTP1P1  DUMMYBP1   BOTTOM     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTP1P1  DUMMYBP1   TRACK      VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTP1P2  DUMMYBP1   TRIMP1     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTP1N3  DUMMYP1    DUMMYBP1   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP1P3  DUMMYP1    DUMMYBP1   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
-XTP0N1  DUMMYBP0   BOTTOM     NANDP0     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTP0N1  DUMMYBP0   TRACK      NANDP0     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP0N2  NANDP0     TRIMP0     VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XTP0P1  DUMMYBP0   BOTTOM     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTP0P1  DUMMYBP0   TRACK      VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTP0P2  DUMMYBP0   TRIMP0     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTP0N3  DUMMYP0    DUMMYBP0   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTP0P3  DUMMYP0    DUMMYBP0   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
-XTN3N1  DUMMYBN3   BOTTOM     NANDN3     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTN3N1  DUMMYBN3   TRACK      NANDN3     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTN3N2  NANDN3     TRIMN3     VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XTN3P1  DUMMYBN3   BOTTOM     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTN3P1  DUMMYBN3   TRACK      VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTN3P2  DUMMYBN3   TRIMN3     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTN3N3  DUMMYN3    DUMMYBN3   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTN3P3  DUMMYN3    DUMMYBN3   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
-XTN2N1  DUMMYBN2   BOTTOM     NANDN2     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTN2N1  DUMMYBN2   TRACK      NANDN2     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTN2N2  NANDN2     TRIMN2     VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XTN2P1  DUMMYBN2   BOTTOM     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTN2P1  DUMMYBN2   TRACK      VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTN2P2  DUMMYBN2   TRIMN2     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTN2N3  DUMMYN2    DUMMYBN2   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTN2P3  DUMMYN2    DUMMYBN2   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
-XTN1N1  DUMMYBN1   BOTTOM     NANDN1     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTN1N1  DUMMYBN1   TRACK      NANDN1     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTN1N2  NANDN1     TRIMN1     VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XTN1P1  DUMMYBN1   BOTTOM     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTN1P1  DUMMYBN1   TRACK      VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTN1P2  DUMMYBN1   TRIMN1     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTN1N3  DUMMYN1    DUMMYBN1   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTN1P3  DUMMYN1    DUMMYBN1   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 
-XTN0N1  DUMMYBN0   BOTTOM     NANDN0     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XTN0N1  DUMMYBN0   TRACK      NANDN0     VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTN0N2  NANDN0     TRIMN0     VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XTN0P1  DUMMYBN0   BOTTOM     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XTN0P1  DUMMYBN0   TRACK      VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTN0P2  DUMMYBN0   TRIMN0     VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 XTN0N3  DUMMYN0    DUMMYBN0   VSS        VSS        sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XTN0P3  DUMMYN0    DUMMYBN0   VDD        VDD        sky130_fd_pr__pfet_01v8 W=0.84 L=0.15

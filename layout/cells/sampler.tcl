@@ -2,10 +2,13 @@
 # sampler.tcl : differential bottom-plate track-and-hold with trim
 # ============================================================================
 
-# The bootstrapped switch comes from its own generator, built into a cell
-# of its own and placed once a side
+# The bootstrapped switch and the gate drive of the switches to VCM come
+# from their own generators, each built into a cell of its own and placed
+# once a side
 source [file join [file dirname [file normalize [info script]]] bootswitch.tcl]
 rename ::build_cell ::boot::build_cell
+source [file join [file dirname [file normalize [info script]]] vcmboost.tcl]
+rename ::build_cell ::vboost::build_cell
 
 namespace eval sampler {
     # Hold capacitor array, first row on top
@@ -40,12 +43,13 @@ namespace eval sampler {
     }
     variable clock_ports {CLK BOTTOM TRACK HOLD}
 
-    # Trim driver of one bit: the bit gates the bottom plate phase
+    # Trim driver of one bit: the bit gates the track phase, which falls
+    # once the bottom plate switches are off
     variable trim_gates {
-        {nand2 0.42 0.42 0.15 0.15 1 1 {TRIM BOTTOM} DUMMYB}
-        {inv   0.42 0.84 0.15 0.15 1 1 {DUMMYB}      DUMMY}
+        {nand2 0.42 0.42 0.15 0.15 1 1 {TRIM TRACK} DUMMYB}
+        {inv   0.42 0.84 0.15 0.15 1 1 {DUMMYB}     DUMMY}
     }
-    variable trim_ports {TRIM BOTTOM DUMMY}
+    variable trim_ports {TRIM TRACK DUMMY}
 
     # Common row of every gate, so that rails and wells run through
     variable row_n 1.0
@@ -73,6 +77,14 @@ namespace eval sampler {
 
     # Bootstrapped switch cells either side of the axis, this far apart
     variable boot_gap 4.0
+
+    # Gate drive cells under the gate row, this far apart and this far
+    # below it, the bottom plate's on the left and the reset's mirrored on
+    # the right; the channel between holds the phase lines and VCM below them
+    variable boost_gap   4.0
+    variable boost_drop  2.6
+    variable level_phase -0.9
+    variable level_vcm   -1.7
 
     # Ports of every primitive, none labelled in this cell
     variable unnamed {S "" D "" G "" B "" W "" A "" Y "" VDD "" VSS "" CLK ""
@@ -192,6 +204,70 @@ proc sampler::place_boot {} {
     foreach well [get boot_wells] {
         lassign $well kind box
         lappend prim::wells [list $kind [boot_box $box]] [list $kind [mirror [boot_box $box]]]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Gate drive cells
+# ----------------------------------------------------------------------------
+
+# Build the cell and keep its pins, ring and wells. The switch's device
+# boxes are kept aside, because this cell's generator shares their store.
+proc sampler::build_boost {} {
+    set kept $boot::devices
+    set boot::devices [dict create]
+    paint::new_cell vcmboost
+    vboost::build_cell
+    set boot::devices $kept
+    keep boost_pins  $paint::ports
+    keep boost_rings $prim::rings
+    keep boost_wells $prim::wells
+    set prim::rings {}
+    set prim::wells {}
+    select top cell
+    set step [kit::rule grid]
+    keep boost_bbox [lmap value [box values] {expr {$value * $step}}]
+}
+
+# Box of the gate drive cell on the left, in this cell's coordinates
+proc sampler::boost_box {box} {
+    lassign $box x1 y1 x2 y2
+    set dx [get boost_dx]
+    set dy [get boost_dy]
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc sampler::boost_pin {name} {
+    return [boost_box [lindex [dict get [get boost_pins] $name] 0]]
+}
+
+# Place the cell once a side, the right one mirrored, and note its ring
+# and wells in this cell's coordinates
+proc sampler::place_boost {} {
+    variable boost_gap
+    variable boost_drop
+    lassign [get boost_bbox] bx1 by1 bx2 by2
+    keep boost_dx [expr {-$boost_gap / 2.0 - $bx2}]
+    keep boost_dy [expr {-$boost_drop - $by2}]
+    set width [expr {$bx2 - $bx1}]
+    set y [expr {-$boost_drop - ($by2 - $by1)}]
+    foreach side {left right} x [list [expr {-$boost_gap / 2.0 - $width}] [expr {$boost_gap / 2.0}]] {
+        box values [paint::units $x] [paint::units $y] [paint::units $x] [paint::units $y]
+        getcell vcmboost
+        if {$side eq "right"} {
+            sideways
+        }
+    }
+    foreach ring [get boost_rings] {
+        lassign $ring pin type
+        set inner [boost_box [lrange $ring 2 5]]
+        set outer [boost_box [lrange $ring 6 9]]
+        prim::note_ring $pin $type $inner $outer
+        prim::note_ring $pin $type [mirror $inner] [mirror $outer]
+    }
+    foreach well [get boost_wells] {
+        lassign $well kind box
+        lappend prim::wells [list $kind [boost_box $box]] [list $kind [mirror [boost_box $box]]]
     }
 }
 
@@ -358,7 +434,6 @@ proc sampler::side {side} {
     set chain_width [dict get [measure $chain_script] width]
     set x [expr {[get clock_left] - 2.0}]
     set dummy_left $x
-    set bottom_x {}
     set drain_x {}
     foreach {bit units} $bits {
         set dummy_script [list prim::dummy -width $trim_width -length 0.15 \
@@ -395,15 +470,13 @@ proc sampler::side {side} {
         lassign [dict get $dummy B] x1 y1 x2 y2
         paint::rect m1 $x1 [expr {$y2 - 0.1}] $x2 [expr {[lindex $ring 1] + 0.1}]
 
-        # Bottom plate phase in, trim bit as the pin
-        set bx [boot::mid_x [dict get $chain BOTTOM]]
-        boot::vertical m2 $bx [lindex [dict get $chain BOTTOM] 1] $bottom_level
-        boot::via 2 $bx $bottom_level
-        lappend bottom_x $bx
+        # Track phase in, trim bit as the pin
+        set tx [boot::mid_x [dict get $chain TRACK]]
+        boot::vertical m2 $tx [lindex [dict get $chain TRACK] 1] $track_level
+        boot::via 2 $tx $track_level
         paint::port TRIM$side$bit m2 {*}[dict get $chain TRIM]
     }
     keep row_left_$side $x
-    boot::horizontal m3 [tcl::mathfunc::min {*}$bottom_x] 0 $bottom_level 0.4
 
     # ------------------------------------------------------------------------
     # Switches to VCM
@@ -435,12 +508,15 @@ proc sampler::side {side} {
     paint::port OUT$side m3 [expr {$x_exit - 0.25}] [expr {$y_held + 1.0}] \
         [expr {$x_exit + 0.25}] [expr {$y_held + 1.5}]
 
-    # Gates down to their phases
+    # Gates down to their boosted phases, the bottom plate's line out to
+    # the riser of its gate drive
     lassign [dict get $bottom G] x1 y1 x2 y2
     set x [expr {$x2 - 0.3}]
     boot::via 1 $x [boot::mid_y [dict get $bottom G]]
     boot::vertical m2 $x [boot::mid_y [dict get $bottom G]] $bottom_level
     boot::via 2 $x $bottom_level
+    set x_riser [boot::mid_x [boost_pin GATE]]
+    boot::horizontal m3 [expr {min($x, $x_riser)}] 0 $bottom_level 0.4
     set x [boot::mid_x [dict get $reset G]]
     boot::via 1 $x [boot::mid_y [dict get $reset G]]
     boot::vertical m2 $x [boot::mid_y [dict get $reset G]] $hold_level
@@ -498,6 +574,23 @@ proc sampler::side {side} {
     boot::horizontal m1 $x_vdd [expr {$ring_x + [get boot_dx] + 0.4}] $y_vdd 0.4
     boot::stack 1 3 $x_vdd $y_vdd
 
+    # Gate drive cell: VSS from the bundle over the channel, VDD from the
+    # bundle onto its ring
+    variable level_vcm
+    set pin [boost_pin VSS]
+    set px [boot::mid_x $pin]
+    boot::vertical m3 $x_vss $vss_y $level_vcm 0.5
+    boot::horizontal m3 $x_vss $px $level_vcm
+    boot::vertical m3 $px $level_vcm [boot::mid_y $pin]
+    boot::via 2 $px [boot::mid_y $pin]
+    set ring [lindex [get boost_rings] 0]
+    set outer [boost_box [lrange $ring 6 9]]
+    set y [paint::snap [expr {([lindex $outer 1] + [lindex $outer 3]) / 2.0}]]
+    boot::vertical m3 $x_vdd $vdd_y $y 0.5
+    boot::stack 1 3 $x_vdd $y
+    boot::horizontal m1 $x_vdd [expr {[lindex $outer 0] + 0.2}] $y 0.4
+    net_label VDD m1 [boost_pin VDD]
+
     # Top plate up the side to its line over the array
     boot::vertical m4 $x_top $top_level $y_out 0.5
 
@@ -530,7 +623,9 @@ proc sampler::side {side} {
 
 proc build_cell {} {
     sampler::build_boot
+    sampler::build_boost
     paint::new_cell sampler
+    sampler::place_boost
 
     # Gate row, switch island and array with its ring
     set clock [sampler::clock_row]
@@ -561,17 +656,55 @@ proc build_cell {} {
     set well [expr {$y2 - $foot - $sampler::row_p - [kit::rule nwell_pdiff_encl]}]
     paint::rect nwell $left $well [expr {-$left}] $y2
 
-    # Clock generator outputs to their levels
-    foreach {net level} [list BOTTOM level_bottom TRACK level_track HOLD level_hold] {
+    # Track phase up to its level
+    set box [dict get $clock TRACK]
+    set x [boot::mid_x $box]
+    set y [sampler::get level_track]
+    boot::vertical m2 $x [lindex $box 1] $y
+    boot::via 2 $x $y
+
+    # Bottom plate and hold phases down over the gate row to the gate drive
+    # cells, the bottom plate's on the left and the hold's on the right
+    set phi [sampler::boost_pin PHI]
+    set y_phase $sampler::level_phase
+    foreach net {BOTTOM HOLD} sign {1 -1} {
         set box [dict get $clock $net]
         set x [boot::mid_x $box]
+        set px [expr {$sign * [boot::mid_x $phi]}]
+        boot::via 2 $x [boot::mid_y $box]
+        boot::vertical m3 $x [boot::mid_y $box] $y_phase
+        boot::horizontal m3 $x $px $y_phase
+        boot::vertical m3 $px $y_phase [boot::mid_y $phi]
+        boot::via 2 $px [boot::mid_y $phi]
+    }
+
+    # Boosted phases up over the gate row on metal 4 to their levels, the
+    # hold's line as wide as the bottom plate's
+    set gate [sampler::boost_pin GATE]
+    set gy [boot::mid_y $gate]
+    foreach net {BOTTOMG HOLDG} sign {1 -1} level {level_bottom level_hold} {
+        set x [expr {$sign * [boot::mid_x $gate]}]
         set y [sampler::get $level]
-        boot::vertical m2 $x [lindex $box 1] $y
-        boot::via 2 $x $y
-        if {$net eq "HOLD"} {
-            set reach [sampler::get hold_x]
-            boot::horizontal m3 [expr {min($reach, $x)}] [expr {max(-$reach, $x)}] $y 0.4
-        }
+        boot::stack 2 4 $x $gy
+        boot::vertical m4 $x $gy $y 0.4
+        boot::via 3 $x $y
+        sampler::net_label $net m3 [list [expr {$x - 0.15}] [expr {$y - 0.15}] \
+            [expr {$x + 0.15}] [expr {$y + 0.15}]]
+    }
+    set reach [expr {max([sampler::get hold_x], abs([boot::mid_x $gate]))}]
+    boot::horizontal m3 [expr {-$reach}] $reach [sampler::get level_hold] 0.4
+
+    # VCM down the axis on metal 4 to a line over both gate drive cells
+    set vcm [sampler::boost_pin VCM]
+    set vx [expr {[lindex $vcm 2] - 0.15}]
+    set loop [lindex [dict get $island B] 0]
+    set y_loop [expr {[lindex $loop 1] + 0.3}]
+    boot::stack 1 4 0 $y_loop
+    boot::vertical m4 0 $sampler::level_vcm $y_loop 0.4
+    boot::via 3 0 $sampler::level_vcm
+    boot::horizontal m3 $vx [expr {-$vx}] $sampler::level_vcm
+    foreach sign {1 -1} {
+        boot::vertical m3 [expr {$sign * $vx}] $sampler::level_vcm [boot::mid_y $vcm]
     }
 
     # Top plate lines over the array, N above P, each as long as the other

@@ -162,11 +162,12 @@ case held_caps_under_reversed {
     held_expect [held_figures [held_case under_reversed]] {held_mismatch 0.9900}
 }
 
-# The committed schematic, bootstrapped switch included, is symmetric
+# The committed schematic, bootstrapped switch and gate drive included, is
+# symmetric
 case held_caps_schematic {
     set path [file join $held_dir schematic.spice]
     set handle [open $path w]
-    foreach cell {bootswitch sampler} {
+    foreach cell {bootswitch vcmboost sampler} {
         set source [open [file join $root cells $cell.spice]]
         puts $handle [read $source]
         close $source

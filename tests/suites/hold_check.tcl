@@ -16,11 +16,12 @@ proc hold_corner {name} {
     error "no corner $name"
 }
 
-# The committed schematic, bootstrapped switch included, as one netlist
+# The committed schematic, bootstrapped switch and gate drive included, as
+# one netlist
 proc hold_schematic {} {
     set path [file join $::hold_dir schematic.spice]
     set handle [open $path w]
-    foreach cell {bootswitch sampler} {
+    foreach cell {bootswitch vcmboost sampler} {
         set source [open [file join $::root cells $cell.spice]]
         puts $handle [read $source]
         close $source
