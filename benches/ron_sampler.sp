@@ -59,14 +59,20 @@ let vgs_high = gate_high - 1.15
 echo "vgs_low = $&vgs_low"
 echo "vgs_high = $&vgs_high"
 
+* Boosted gate of the bottom-plate switches over VCM, settled in track
+meas tran bottom_gate find v(xdut.BOTTOMG) at=300n
+let vgs_bottom = bottom_gate - 0.9
+echo "vgs_bottom = $&vgs_bottom"
+
 * Uniform grid with named columns for benches/ron.tcl
-linearize v(IN) v(xdut.TOPP) i(VLOAD) v(xdut.xbootp.GATE) v(OUTP)
+linearize v(IN) v(xdut.TOPP) i(VLOAD) v(xdut.xbootp.GATE) v(OUTP) i(VCM)
 
 * Bottom-plate switch Ron over the tone periods, from the held node's
-* offset from VCM and the same current (indices 5200 to 8999 of the 50 ps
-* grid are 260 ns to 450 ns)
+* offset from VCM and the switch's own current, which is all that VCM
+* carries in track with the negative input at VCM (indices 5200 to 8999 of
+* the 50 ps grid are 260 ns to 450 ns)
 let bottom  = v(OUTP)[5200,8999] - 0.9
-let current = i(VLOAD)[5200,8999]
+let current = i(VCM)[5200,8999]
 let ron_bottom = mean(bottom * current) / mean(current * current)
 echo "ron_bottom = $&ron_bottom"
 
