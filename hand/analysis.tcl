@@ -50,12 +50,19 @@ namespace eval hand {
     variable main_fingers  10
     variable ron_allowance 1.25
 
-    # Bottom-plate switch finger, body tied to its source
+    # Finger of the switches to VCM, body tied to its source, and the
+    # schematic that draws them and the trim dummies
     variable bottom_width  1.5
     variable bottom_length 0.15
+    variable sampler_cell  sampler
+
+    # Gate drive of the switches to VCM. Its gate node takes the same
+    # allowance as the bootstrapped switch's, which carries the same drive
+    # devices.
+    variable vcm_cell      vcmboost
+    variable vcm_fixed     10e-15
 
     # Trim dummies, body at VSS, their width sized by the pedestal bench
-    variable trim_cell     sampler
     variable trim_length   0.15
     variable trim_step     0.02
     variable trim_coarse   2.0
@@ -65,15 +72,17 @@ namespace eval hand {
     variable trim_range    7.5e-3
 
     # Phase time lost to the clock generator: the main switch's gate rises
-    # about 0.9 ns after CLK, and the reset closes about 2.3 ns (tt_27) to
-    # 2.8 ns (ss_125) after CLK falls in the schematic
+    # about 0.9 ns after CLK, and the reset's gate passes VCM + VTH 2.5 ns
+    # (tt_27) to 3.0 ns (ss_125) after CLK falls in the schematic
     variable track_allowance 1e-9
-    variable hold_allowance  3e-9
+    variable hold_allowance  3.5e-9
 
     # Crossings of the VCM switches, VCM held at 0.9 V
     variable crossings {
         ss_m40      {process ss temp -40 vdd 1.8}
         ff_125_1v62 {process ff temp 125 vdd 1.62}
+        tt_m40_1v62 {process tt temp -40 vdd 1.62}
+        ss_m40_1v62 {process ss temp -40 vdd 1.62}
     }
 
     # Bootstrap capacitor

@@ -14,9 +14,9 @@ proc hand::corner_figures {arguments sizing} {
         set c [expr {$units_per_side * [mim_unit $side [dict get $mims [cap_corner $corner]]]}]
         set extra [dict get [held_extra $side $plate $op $bottom_fingers $trim_width] total]
         set ron [main_ron $op $fingers]
-        set charge [expr {$bottom_fingers * [op_charge $op iso]}]
+        set charge [expr {$bottom_fingers * [charge_at $op $vgs_bottom]}]
         set path [track_path $bits $fs $c $extra $op $fingers $bottom_fingers \
-            $reset_fingers $vgs_boot]
+            $reset_fingers $vgs_boot $vgs_bottom $vgs_reset]
         dict set rows $name [dict create \
             kelvin   $kelvin \
             c        $c \
@@ -25,8 +25,8 @@ proc hand::corner_figures {arguments sizing} {
             in       [noise_in $kelvin $c $extra] \
             ron      $ron \
             ron_boot [ron_at $ron [dict get $op main_vth] $vgs_boot] \
-            bottom   [expr {1.0 / ($bottom_fingers * [dict get $op iso_gds])}] \
-            vss      [expr {1.0 / ($bottom_fingers * [dict get $op vss_gds])}] \
+            bottom   [dict get $path bottom] \
+            vss      [vcm_ron $op $bottom_fingers $vgs_bottom [dict get $op vss_vth]] \
             reset    [dict get $path reset] \
             total    [dict get $path total] \
             bound    [dict get $path bound] \
@@ -36,7 +36,7 @@ proc hand::corner_figures {arguments sizing} {
             vss_vth  [dict get $op vss_vth] \
             charge   $charge \
             pedestal [pedestal $charge [expr {$bottom_fingers * [dict get $op iso_cgso]}] \
-                $vdd [expr {$c + $extra}]] \
+                [expr {$vcm + $vgs_bottom}] [expr {$c + $extra}]] \
             unit     [dict get $units $name]]
     }
     return $rows
@@ -52,10 +52,11 @@ proc hand::pedestal_spread {sizing op c extra} {
     set coefficients [mismatch]
     set finger [expr {[dict get $coefficients vth] * \
         [mismatch_geometry $bottom_width $bottom_length] / sqrt($bottom_width * $bottom_length)}]
-    set cgate [expr {$bottom_fingers * (abs([dict get $op iso_cgs]) + abs([dict get $op iso_cgd]))}]
+    set cgate [expr {$bottom_fingers * [charge_slope $op]}]
     set slope [pedestal_slope $cgate [expr {$c + $extra}]]
-    set level [pedestal [expr {$bottom_fingers * [op_charge $op iso]}] \
-        [expr {$bottom_fingers * [dict get $op iso_cgso]}] $vdd [expr {$c + $extra}]]
+    set level [pedestal [expr {$bottom_fingers * [charge_at $op $vgs_bottom]}] \
+        [expr {$bottom_fingers * [dict get $op iso_cgso]}] [expr {$vcm + $vgs_bottom}] \
+        [expr {$c + $extra}]]
     set cap_sigma [expr {[dict get $coefficients cmim] / ($side + [dict get $mims typical dw])}]
     set from_cap [expr {sqrt(2.0) * $level * $c / ($c + $extra) * $cap_sigma}]
     set independent [expr {sqrt(2.0) * abs($slope) * $finger / sqrt($bottom_fingers)}]

@@ -19,6 +19,38 @@ proc hand::ron_check {dir {bench_text ""}} {
     return [dict create hand $hand bench $bench error [ronhand::agree $hand $bench]]
 }
 
+# Bootstrapped gate of the bottom-plate switches and their Ron at tt_27,
+# hand against the sampler's Ron bench on the schematic. The hand gate
+# drive takes the corner's own Cgg.
+proc hand::vcm_check {dir {bench_text ""}} {
+    # Supply of the bench deck's header
+    set vdd 1.8
+    set op [dict get [operating_points {{tt 27}} $vdd [file join $dir op]] {tt 27}]
+    set deck [handsim::bench_deck hand ron_sampler {sampler bootswitch vcmboost} tt 27 $bench_text]
+    set output [handsim::simulate hand $deck $dir ron_sampler]
+    return [vcm_compare [vcm_hand $op $vdd] $output $vdd]
+}
+
+# Hand loss VDD - VGS of the bottom-plate gate drive and the bottom-plate
+# switch's Ron, both sides' fingers on one gate, at one corner's figures
+proc hand::vcm_hand {op vdd} {
+    set fingers [dict get [drawn_switches] bottom]
+    set drive [vcm_drive [vcm_boot_cap [mim typical]] [dict get $op main_cgg] \
+        [expr {2 * $fingers}] $vdd [expr {$vdd / 2.0}]]
+    set vgs [dict get $drive vgs]
+    return [dict create loss [expr {$vdd - $vgs}] ron [vcm_ron $op $fingers $vgs]]
+}
+
+# Hand figures against the bench's vgs_bottom and ron_bottom
+proc hand::vcm_compare {hand output vdd} {
+    set loss [expr {$vdd - [handsim::figure hand $output vgs_bottom]}]
+    set ron [handsim::figure hand $output ron_bottom]
+    return [dict create hand_loss [dict get $hand loss] bench_loss $loss \
+        hand_ron [dict get $hand ron] bench_ron $ron \
+        error_loss [agree "VDD - VGS of the bottom-plate gate" [dict get $hand loss] $loss] \
+        error_ron [agree "bottom-plate Ron" [dict get $hand ron] $ron]]
+}
+
 # kT/C of the hand relation against a .noise run of an ideal RC; the band
 # edges must hold less than 1 % of the noise power
 proc hand::ktc_check {temp c dir {text ""}} {

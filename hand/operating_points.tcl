@@ -75,12 +75,12 @@ proc hand::op_deck {process temps vdd {vcm ""}} {
         "XPC PB 0 0 0 $nfet W=$discharge_width L=$discharge_length"
     set probes {
         main_vth  xmain vth   main_cgg xmain cgg   main_weff xmain weff
-        main_leff xmain leff  fit_vth  xfit  vth   fit_id    xfit  id
+        main_leff xmain leff  main_qd  xmain qd    main_qs   xmain qs
+        fit_vth   xfit  vth   fit_id   xfit  id    fit_qd    xfit  qd
+        fit_qs    xfit  qs
         iso_vth   xbi   vth   iso_gds  xbi   gds   iso_cgso  xbi   cgso
         iso_capbd xbi   capbd iso_weff xbi   weff  iso_leff  xbi   leff
-        iso_qd    xbi   qd    iso_qs   xbi   qs    iso_cgs   xbi   cgs
-        iso_cgd   xbi   cgd
-        half_vth  xbh   vth   vss_vth  xbv   vth   vss_gds   xbv   gds
+        half_vth  xbh   vth   vss_vth  xbv   vth
         protect_id_a xpa id   protect_id_b xpb id   protect_capbd xpb capbd
         protect_cgso xpb cgso discharge_capbd xpc capbd discharge_cgdo xpc cgdo
     }
@@ -125,6 +125,7 @@ proc hand::operating_points {pairs vdd dir {vcm ""}} {
     }
     set dir [file normalize $dir]
     file mkdir $dir
+    handsim::single_thread $dir
     set temps [dict create]
     foreach pair $pairs {
         lassign $pair process temp

@@ -56,7 +56,8 @@ proc pedhand::header {corner {mismatch 0} {seed 1}} {
 proc pedhand::deck {corner dir {cell_text ""} {bench_text ""} {mismatch 0} {seed 1}} {
     variable cell
     variable bench
-    set cells [list [file join $handsim::root cells bootswitch.spice]]
+    set cells [list [file join $handsim::root cells bootswitch.spice] \
+        [file join $handsim::root cells vcmboost.spice]]
     if {$cell_text eq ""} {
         lappend cells [file join $handsim::root cells $cell.spice]
     } else {
@@ -148,17 +149,18 @@ proc pedhand::drawn {} {
     if {[dict get $cap w] != [dict get $cap l]} {
         error "pedestal_check: hold capacitor unit of $cell is not square"
     }
-    set bottom [handsim::device pedestal_check $cell XMBP]
     return [dict create side [dict get $cap w] units [dict get $cap m] \
-        bottom_fingers [dict get $bottom m] trim_width [hand::schematic_trim]]
+        bottom_fingers [dict get [hand::drawn_switches] bottom] trim_width [hand::schematic_trim]]
 }
 
 # Pedestal of one side at code zero and trim unit (V) at one corner. The
 # held node of the schematic carries the load, the bottom-plate switch and
-# the dummies, but no plate or routing capacitance.
+# the dummies, but no plate or routing capacitance. The bottom-plate
+# switch's gate drive takes the corner's own Cgg and capacitor corner.
 proc pedhand::hand_figures {corner dir} {
     set pair [list [dict get $corner process] [dict get $corner temp]]
     set vdd [expr {[dict exists $corner vdd] ? [dict get $corner vdd] : 1.8}]
+    set vcm [expr {$vdd / 2.0}]
     set op [dict get [hand::operating_points [list $pair] $vdd $dir] $pair]
     set sizes [drawn]
     dict with sizes {}
@@ -167,10 +169,13 @@ proc pedhand::hand_figures {corner dir} {
     set parts [hand::held_extra $side {area 0 perimeter 0} $op $bottom_fingers $trim_width]
     set extra [expr {[dict get $parts total] - [dict get $parts routing]}]
     set node [expr {$c + $extra}]
-    set charge [expr {$bottom_fingers * [hand::op_charge $op iso]}]
+    set vgs [dict get [hand::vcm_drive [hand::vcm_boot_cap $mim] [dict get $op main_cgg] \
+        [expr {2 * $bottom_fingers}] $vdd $vcm] vgs]
+    set charge [expr {$bottom_fingers * [hand::charge_at $op $vgs]}]
     set dummy [hand::trim_device $op $trim_width]
     return [dict create \
-        pedestal [hand::pedestal $charge [expr {$bottom_fingers * [dict get $op iso_cgso]}] $vdd $node] \
+        pedestal [hand::pedestal $charge [expr {$bottom_fingers * [dict get $op iso_cgso]}] \
+            [expr {$vcm + $vgs}] $node] \
         unit [hand::trim_unit [dict get $dummy charge] [dict get $dummy cgso] $vdd $node]]
 }
 

@@ -20,10 +20,15 @@ proc hand::extreme {values sense} {
     return $best
 }
 
+# MiM plate of width and length um, in F
+proc hand::mim_plate {width length mim} {
+    return [expr {([dict get $mim area] * $width * $length + \
+        [dict get $mim perimeter] * 2.0 * ($width + $length)) * 1e-15}]
+}
+
 # Square MiM unit of side um, in F
 proc hand::mim_unit {side mim} {
-    return [expr {([dict get $mim area] * $side * $side + \
-        [dict get $mim perimeter] * 4.0 * $side) * 1e-15}]
+    return [mim_plate $side $side $mim]
 }
 
 proc hand::mim_continuous {side mim} {
@@ -44,12 +49,10 @@ proc hand::channel_charge {weff leff cox vgs vth} {
     return [expr {$weff * $leff * $cox * max(0.0, $vgs - $vth)}]
 }
 
-# Bottom-plate switch opening. The gate falls in about 0.1 ns, faster than
-# the held node can follow through the switch (its Ron C is about 0.25 ns),
-# so half the channel charge at the on-bias and the overlap over the whole
-# gate swing land on the held node.
-proc hand::pedestal {charge cov vdd c} {
-    return [expr {(0.5 * $charge + $cov * $vdd) / $c}]
+# Bottom-plate switch opening: half the channel charge at the on-bias and
+# the overlap over the whole gate swing land on the held node
+proc hand::pedestal {charge cov swing c} {
+    return [expr {(0.5 * $charge + $cov * $swing) / $c}]
 }
 
 # Pedestal change per volt of VTH: the channel charge moves with the
@@ -67,12 +70,16 @@ proc hand::bootstrap_vgs {cboot cpar cfix vdd vin} {
     return [expr {($cboot * $vdd - $cfix * $vin) / ($cboot + $cpar)}]
 }
 
-# Triode Ron at another VGS, from the bench-bias Ron of ron_check
-proc hand::ron_at {ron vth vgs} {
-    if {$vgs <= $vth} {
-        error [format "hand: VGS %.3f V does not exceed VTH %.3f V" $vgs $vth]
+# Triode Ron at another VGS, from the bench-bias Ron of ron_check; shifted
+# is the VTH at the new bias when the body is moved
+proc hand::ron_at {ron vth vgs {shifted ""}} {
+    if {$shifted eq ""} {
+        set shifted $vth
     }
-    return [expr {$ron * ($ronhand::vgs - $vth) / ($vgs - $vth)}]
+    if {$vgs <= $shifted} {
+        error [format "hand: VGS %.3f V does not exceed VTH %.3f V" $vgs $shifted]
+    }
+    return [expr {$ron * ($ronhand::vgs - $vth) / ($vgs - $shifted)}]
 }
 
 # Ron of the main switch at the bench bias, from one corner's figures
@@ -90,6 +97,35 @@ proc hand::op_charge {op prefix} {
         error [format "hand: channel charge of %s is negative (%.3g C)" $prefix $charge]
     }
     return $charge
+}
+
+# Channel charge of one main switch finger, source at VCM, at another VGS:
+# linear through the operating points at the two VGS of ron_check, both in
+# strong inversion
+proc hand::charge_at {op vgs} {
+    return [expr {[op_charge $op fit] + [charge_slope $op] * ($vgs - $ronhand::vgs_fit)}]
+}
+
+# Channel charge per volt of VGS of that finger
+proc hand::charge_slope {op} {
+    return [expr {([op_charge $op main] - [op_charge $op fit]) / ($ronhand::vgs - $ronhand::vgs_fit)}]
+}
+
+# Gate drive of the switches to VCM: Cb charged to VDD joins the gate
+# node, which starts at VSS, while its bottom plate rises to VCM. The gate
+# node Cg holds the gates of load switch fingers of Cgg each and the
+# allowance, so VGS is bootstrap_vgs with Cfix = Cpar = Cg and Vin = VCM.
+proc hand::vcm_drive {cb cgg load vdd vcm} {
+    variable vcm_fixed
+    set cg [expr {$load * $cgg + $vcm_fixed}]
+    return [dict create cb $cb cg $cg load $load vgs [bootstrap_vgs $cb $cg $cg $vdd $vcm]]
+}
+
+# Ron of a switch to VCM at its bootstrapped VGS: the main switch finger's
+# triode Ron at the bench bias (source at 0.9 V, body at source), scaled by
+# overdrive, and by the VTH shifted when the body is moved
+proc hand::vcm_ron {op fingers vgs {shifted ""}} {
+    return [ron_at [main_ron $op $fingers] [dict get $op main_vth] $vgs $shifted]
 }
 
 # Trim dummy figures of one width from one corner's figures

@@ -35,6 +35,8 @@ proc hand::report {arguments sizing command} {
     variable boot_fixed
     variable boot_fraction
     variable boot_cell
+    variable vcm_cell
+    variable vcm_fixed
     variable settle_margin
     variable hold_allowance
     variable load
@@ -62,17 +64,13 @@ proc hand::report {arguments sizing command} {
     set worst_reset [{*}$pick $figures reset max]
     set worst_total [{*}$pick $figures total max]
     set crossing_rows [dict get $sizing crossings]
-    set margins [dict create]
+    set margin [track_margin [dict merge $figures $crossing_rows]]
     set residue_max 0.0
     dict for {name path} [dict merge $figures $crossing_rows] {
-        dict set margins $name [expr {[dict get $path bound] / [dict get $path total]}]
         set residue_max [expr {max($residue_max, [dict get $path residue])}]
     }
-    set margin [extreme $margins min]
-    if {[lindex $margin 1] <= 1.0} {
-        error [format "hand: the track path at %s is %.0f ohm, past its bound, so its VCM switch needs a boosted gate" \
-            [lindex $margin 0] [dict get [dict merge $figures $crossing_rows] [lindex $margin 0] total]]
-    }
+    set coldest [extreme [dict map {name cross} $crossing_rows {dict get $cross plain}] max]
+    set coldest_row [dict get $crossing_rows [lindex $coldest 0]]
     set unit_min   [{*}$pick $figures unit min]
     set unit_max   [{*}$pick $figures unit max]
     set kt_sizing  [kt $temp]
@@ -112,6 +110,13 @@ proc hand::report {arguments sizing command} {
     set protection [expr {$vin_high + $vgs_boot - $discharge}]
     set ped_tt [dict get $tt_row pedestal]
     set half_tt [expr {0.5 * [dict get $tt_row charge] / ([dict get $tt_row c] + [dict get $tt_row extra])}]
+    set vcm_cb [handsim::device hand $vcm_cell XCB]
+    set bottom_finger [expr {[charge_at $tt $vgs_bottom] / \
+        ([dict get $tt main_weff] * [dict get $tt main_leff] * $cox * ($vgs_bottom - [dict get $tt main_vth]))}]
+    set dummy_tt [trim_device $tt $trim_width]
+    set dummy_finger [expr {[dict get $dummy_tt weff] * [dict get $dummy_tt leff] * $cox * \
+        ($vdd - $vcm - [dict get $dummy_tt vth]) / [dict get $dummy_tt charge]}]
+    set bottom_rc [expr {[dict get $tt_row bottom] * ([dict get $tt_row c] + [dict get $tt_row extra])}]
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 
     set fmt_corner {apply {{pair scale digits unit} {
@@ -215,25 +220,38 @@ proc hand::report {arguments sizing command} {
             [expr {1e15 * [dict get $split c1]}] [expr {1e15 * [dict get $split cn]}]]]
     lappend lines [row "Protection device peak VDS, tt_27" "Vin + VGS - P, discharge node P lifted in subthreshold through a track phase" \
         [format "%.3f V at Vin = %.2f V (P %.3f V, Cp %.1f fF)" $protection $vin_high $discharge [expr {1e15 * $cp}]]]
-    lappend lines [row "Bottom-plate switch" "body tied to source, settling within the bound" \
-        [format "W = %.2f um x %d fingers, L = %.2f um" $bottom_width $bottom_fingers $bottom_length]]
-    lappend lines [row "Bottom-plate switch Ron" "operating point at VDS = 0" \
-        "[{*}$fmt_corner $worst_bot 1 0 ohm], [{*}$fmt_corner $worst_vss 1 0 ohm] with the body at VSS"]
-    lappend lines [row "Reset switch" "body at VCM, top plate to half an LSB in the hold phase less [format %.0f [expr {$hold_allowance * 1e9}]] ns, Ron within 1/[format %.0f $settle_margin] of the bound" \
-        [format "W = %.2f um x %d fingers, L = %.2f um, %s" $bottom_width $reset_fingers $bottom_length \
-            [{*}$fmt_corner $worst_reset 1 0 ohm]]]
+    foreach {name instance switches} {bottom XBOOSTB "bottom-plate switches" reset XBOOSTR "reset switches"} {
+        set drive [dict get $drives $name]
+        set low [vcm_drive $cb_vcm $cgg_max [dict get $drive load] 1.62 $vcm]
+        lappend lines [row "VCM gate drive of the $switches ($instance)" \
+            "VGS = (Cb VDD - Cg VCM)/(Cb + Cg), Cg = [dict get $drive load] switch fingers of the largest Cgg plus the allowance" \
+            [format "Cb = %.1f fF (MiM W = %s um, L = %s um), Cg = %.1f fF (Cgg %.2f fF, allowance %.0f fF), VGS = %.3f V at VDD = %.2f V, %.3f V at 1.62 V" \
+                [expr {[dict get $drive cb] * 1e15}] [dict get $vcm_cb w] [dict get $vcm_cb l] \
+                [expr {[dict get $drive cg] * 1e15}] [expr {$cgg_max * 1e15}] [expr {$vcm_fixed * 1e15}] \
+                [dict get $drive vgs] $vdd [dict get $low vgs]]]
+    }
+    lappend lines [row "Bottom-plate switch" "body tied to source, as drawn, against the fingers that the rest of the settling budget needs" \
+        [format "W = %.2f um x %d fingers, L = %.2f um, %d needed" $bottom_width $bottom_fingers \
+            $bottom_length $bottom_needed]]
+    lappend lines [row "Bottom-plate switch Ron" "main switch finger's triode Ron scaled by overdrive to the bootstrapped VGS, VDS = 0" \
+        "[{*}$fmt_corner $worst_bot 1 0 ohm], [format %.1f [dict get $tt_row bottom]] ohm at tt_27, [{*}$fmt_corner $worst_vss 1 0 ohm] with the body at VSS"]
+    lappend lines [row "Reset switch" "body at VCM, as drawn, top plate to half an LSB in the hold phase less [format %.1f [expr {$hold_allowance * 1e9}]] ns, Ron within 1/[format %.0f $settle_margin] of the bound" \
+        [format "W = %.2f um x %d fingers, L = %.2f um, %d needed, %s, %.0f ohm at tt_27" $bottom_width \
+            $reset_fingers $bottom_length $reset_needed [{*}$fmt_corner $worst_reset 1 0 ohm] \
+            [dict get $tt_row reset]]]
     lappend lines [row "Track path, series R" "main switch bootstrapped plus bottom-plate switch, against R << 0.72/(fs C B)" \
         [format "%s, bound %.0f ohm there" [{*}$fmt_corner $worst_total 1 0 ohm] \
             [dict get $figures [lindex $worst_total 0] bound]]]
     dict for {name cross} $crossing_rows {
         lappend lines [row "VCM switches at $name, VDD = [dict get $cross vdd] V, VCM = [format %.2f $vcm] V" \
-            "operating point at VDS = 0, main switch at its bootstrapped VGS" \
-            [format "bottom-plate %.0f ohm, reset %.0f ohm (bound %.0f ohm), main %.0f ohm, track path %.0f ohm against the bound %.0f ohm (%.2f times below it), residue %.2g LSB at the end of track" \
-                [dict get $cross bottom] [dict get $cross reset] [dict get $cross reset_bound] [dict get $cross main] \
-                [dict get $cross total] [dict get $cross bound] \
+            "each switch at its bootstrapped VGS, VDS = 0" \
+            [format "bottom-plate %.1f ohm at VGS = %.3f V (%.0f ohm with its gate at VDD), reset %.0f ohm at VGS = %.3f V (bound %.0f ohm), main %.0f ohm, track path %.0f ohm against the bound %.0f ohm (%.2f times below it), residue %.2g LSB at the end of track" \
+                [dict get $cross bottom] [dict get $cross vgs_bottom] [dict get $cross plain] \
+                [dict get $cross reset] [dict get $cross vgs_reset] [dict get $cross reset_bound] \
+                [dict get $cross main] [dict get $cross total] [dict get $cross bound] \
                 [expr {[dict get $cross bound] / [dict get $cross total]}] [dict get $cross residue]]]
     }
-    lappend lines [row "Pedestal per side, tt_27" "(Q/2 + Cov VDD)/(C + Cextra), Q from the operating point" \
+    lappend lines [row "Pedestal per side, tt_27" "(Q/2 + Cov (VCM + VGS))/(C + Cextra), Q at the bootstrapped VGS from the operating points" \
         [format "%.2f mV (channel half %.2f mV, overlap %.2f mV)" [expr {$ped_tt * 1e3}] \
             [expr {$half_tt * 1e3}] [expr {($ped_tt - $half_tt) * 1e3}]]]
     lappend lines [row "Largest pedestal per side" "over the corners" [{*}$fmt_corner $worst_ped 1e3 2 mV]]
@@ -243,7 +261,7 @@ proc hand::report {arguments sizing command} {
         "[{*}$fmt_corner $unit_min 1e3 3 mV] to [{*}$fmt_corner $unit_max 1e3 3 mV], [format %.3f [expr {[dict get $tt_row unit] * 1e3}]] mV at tt_27"]
     lappend lines [row "Trim range" "$trim_units units each way" \
         [format "at least %.1f mV" [expr {$trim_units * [lindex $unit_min 1] * 1e3}]]]
-    lappend lines [row "Untrimmed differential pedestal" "mismatch of the bottom-plate switches and the arrays, tt_27, slope Cgg/(2(C + Cextra)) per volt of VTH" \
+    lappend lines [row "Untrimmed differential pedestal" "mismatch of the bottom-plate switches and the arrays, tt_27, slope (dQ/dVGS)/(2(C + Cextra)) per volt of VTH" \
         [format "%.3f mV rms with independent fingers (mult), %.3f mV rms with the fingers as one instance (m)" \
             [expr {[dict get $spread independent] * 1e3}] [expr {[dict get $spread together] * 1e3}]]]
     lappend lines [row "Jitter bound" "dt << 1/(2^B pi fs)" [format "%.2f ps" [expr {[jitter $bits $fs] * 1e12}]]]
@@ -267,22 +285,34 @@ proc hand::report {arguments sizing command} {
     lappend lines ""
 
     lappend lines "## 6. Notes" ""
-    lappend lines "The bottom-plate switch has its body tied to its source, because with the body at VSS its source at VCM\
-        raises VTH to [format %.2f [dict get $tt vss_vth]] V at tt_27 and the switch barely conducts\
-        ([format %.0f [lindex $worst_vss 1]] ohm at [lindex $worst_vss 0] for the same size).\
+    lappend lines [format "The gates of the switches to VCM are bootstrapped by vcmboost, because at -40 C and VDD = 1.62 V\
+        a gate at VDD leaves them a VGS of %.2f V against a VTH of %.3f V at %s, where the bottom-plate switch\
+        would be %.0f ohm. The track path stays %.2f times below the bound at the worst of the corners and crossings (%s),\
+        and the residue of a quarter full-scale step at the end of track is at most %.2g LSB." \
+        [expr {1.62 - $vcm}] [dict get $coldest_row vth] [lindex $coldest 0] [lindex $coldest 1] \
+        [lindex $margin 1] [lindex $margin 0] $residue_max] ""
+    lappend lines [format "The switches to VCM have their body tied to their source, because with the body at VSS the source at VCM\
+        raises VTH to %.2f V at tt_27, and the bottom-plate switch would be %.0f ohm at %s against %.0f ohm.\
         The trim dummies keep their body at VSS, where their channel is weak and the overlap charge,\
-        which varies little over the corners, sets the unit." ""
-    lappend lines "The channel charge of the bottom-plate switch and of the trim dummies is the sum of the drain and source\
-        charges of the kit's capacitance model at the on-bias. That model inverts the channel well below the current\
-        threshold VTH, so WLCox(VGS - VTH) would give about half the charge of a bottom-plate finger and a fifth of a dummy's.\
-        The gate of the bottom-plate switch falls in about 0.1 ns, faster than the held node can follow through the switch,\
-        so the overlap couples the whole gate swing onto the held node." ""
-    lappend lines [format "The switches to VCM keep a gate at VDD. The track path stays %.2f times below the bound at the worst\
-        of the corners and crossings (%s), and the residue of a quarter full-scale step at the end of track is at most\
-        %.2g LSB, so no VCM switch needs a boosted gate." [lindex $margin 1] [lindex $margin 0] $residue_max] ""
+        which varies little over the corners, sets the unit." [dict get $tt vss_vth] \
+        [lindex $worst_vss 1] [lindex $worst_vss 0] [lindex $worst_bot 1]] ""
+    lappend lines [format "The Ron and channel charge of a switch to VCM are those of the main switch finger, which has the same size,\
+        the same body at source and its source at 0.9 V. The Ron is the finger's triode Ron at VGS = %.1f V scaled by overdrive.\
+        The charge is the sum of the drain and source charges of the kit's capacitance model, taken linear in VGS\
+        through its values at VGS = %.1f and %.1f V, and the trim dummies' charge is read from the same model at their own on-bias.\
+        That model inverts the channel well below the current threshold VTH, so at the dummies' bias (VGS = %.2f V, VTH = %.3f V\
+        at tt_27) WLCox(VGS - VTH) would give %.0f %% of their charge, while at the bottom-plate switch's bootstrapped VGS\
+        it gives %.0f %% of it." $ronhand::vgs $ronhand::vgs_fit $ronhand::vgs [expr {$vdd - $vcm}] \
+        [dict get $dummy_tt vth] [expr {100 * $dummy_finger}] [expr {100 * $bottom_finger}]] ""
+    lappend lines [format "The pedestal relation takes the gate as falling faster than the held node can follow through the switch,\
+        so that half the channel charge and the overlap over the whole gate swing land on the held node.\
+        With the bootstrapped gate the bottom-plate switch's Ron C on the held node is %.0f ps at tt_27, which is no longer short\
+        against the gate's fall from VCM + VGS to VCM + VTH (about 0.12 ns in the schematic at tt_27), so part of that charge\
+        returns to VCM and the relation reads high." [expr {$bottom_rc * 1e12}]] ""
     lappend lines "The kit's model draws one VTH offset for each instance of nfet_01v8, so a switch written with m = N fingers\
         has the mismatch of a single finger. Written with mult = N, each finger is drawn on its own, which is the physical case." ""
-    lappend lines "The fixed part of the bootstrap gate node (Cfix) is an allowance until the bootstrapped switch is extracted.\
+    lappend lines "The fixed part of the bootstrap gate node (Cfix) is an allowance until the bootstrapped switch is extracted,\
+        and the gate node of the VCM gate drive takes the same allowance.\
         The held node's extra capacitance takes the metal 3 plate of the array on the held node, which is the larger of the two plates' parasitics,\
         as drawn with its MiM enclosure and the stub across its channel. Its routing is the drawn wiring of one side\
         ([held_wire_lengths]), each wire's metal taken to substrate over its area and both edges."

@@ -34,14 +34,16 @@ proc handsim::models {who} {
     return $lib
 }
 
-# Models, schematic, supply and temperature of a deck
+# Models, schematics, supply and temperature of a deck; cell may name
+# several schematics
 proc handsim::header {who cell corner temp} {
     variable root
-    return [join [list \
-        ".lib [models $who] $corner" \
-        ".include [file join $root cells $cell.spice]" \
-        ".param vdd = 1.8" \
-        ".temp $temp"] \n]
+    set lines [list ".lib [models $who] $corner"]
+    foreach name $cell {
+        lappend lines ".include [file join $root cells $name.spice]"
+    }
+    lappend lines ".param vdd = 1.8" ".temp $temp"
+    return [join $lines \n]
 }
 
 # Text of a file, what naming it in the error
@@ -154,6 +156,14 @@ proc handsim::deck {who title cell corner temp netlist control} {
         .control {*}$control .endc .end] \n]
 }
 
+# ngspice runs two OpenMP threads unless told, so each folder of a run
+# gets an init file that sets one
+proc handsim::single_thread {dir} {
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+}
+
 proc handsim::simulate {who deck dir name} {
     if {[auto_execok ngspice] eq ""} {
         error "$who: ngspice is not installed"
@@ -163,6 +173,7 @@ proc handsim::simulate {who deck dir name} {
     set handle [open $path w]
     puts $handle $deck
     close $handle
+    single_thread $dir
     # ngspice writes its model checks to the working folder
     set path [file normalize $path]
     set here [pwd]

@@ -107,24 +107,66 @@ proc hand::check_trim {units low high tt_min tt_corner} {
 # Dummy width of the schematic, which the pedestal bench sized. The eight
 # dummies must share it, with 1, 2, 4 and 8 units.
 proc hand::schematic_trim {} {
-    variable trim_cell
+    variable sampler_cell
     set width ""
     foreach side {P N} {
         foreach bit {0 1 2 3} {
-            set device [handsim::device hand $trim_cell XD$side$bit]
+            set device [handsim::device hand $sampler_cell XD$side$bit]
             if {$width eq ""} {
                 set width [dict get $device w]
             }
             if {[dict get $device w] != $width || [dict get $device m] != (1 << $bit)} {
-                error "hand: dummy XD$side$bit of $trim_cell is W = [dict get $device w] um\
+                error "hand: dummy XD$side$bit of $sampler_cell is W = [dict get $device w] um\
                     with m = [dict get $device m], not W = $width um with m = [expr {1 << $bit}]"
             }
         }
     }
     if {[format %.3f $width] ni [trim_widths]} {
-        error "hand: dummy width $width um of $trim_cell is not on the simulated grid"
+        error "hand: dummy width $width um of $sampler_cell is not on the simulated grid"
     }
     return [format %.3f $width]
+}
+
+# Fingers of the switches to VCM as the schematic draws them, or as the
+# given text of it, as a dict bottom, reset -> fingers a side. Both sides
+# must match, each finger of the bottom-plate finger's W and L.
+proc hand::drawn_switches {{text ""}} {
+    variable root
+    variable sampler_cell
+    variable bottom_width
+    variable bottom_length
+    if {$text eq ""} {
+        set text [read_text [file join $root cells $sampler_cell.spice]]
+    }
+    set result [dict create]
+    foreach {name instances} {bottom {XMBP XMBN} reset {XMRP XMRN}} {
+        set fingers ""
+        foreach instance $instances {
+            set device [handsim::device_of hand $text $sampler_cell $instance]
+            if {[dict get $device w] != $bottom_width || [dict get $device l] != $bottom_length} {
+                error "hand: $instance of $sampler_cell is W = [dict get $device w] um,\
+                    L = [dict get $device l] um, not W = $bottom_width um, L = $bottom_length um"
+            }
+            set count [dict get $device m]
+            if {![string is integer -strict $count] || $count < 1} {
+                error "hand: $instance of $sampler_cell has m = $count, not a whole number of fingers"
+            }
+            if {$fingers ne "" && $count != $fingers} {
+                error "hand: [lindex $instances 0] and $instance of $sampler_cell have\
+                    $fingers and $count fingers"
+            }
+            set fingers $count
+        }
+        dict set result $name $fingers
+    }
+    return $result
+}
+
+# Bootstrap capacitor of the VCM gate drive as its schematic draws it (F)
+proc hand::vcm_boot_cap {mim} {
+    variable vcm_cell
+    set device [handsim::device hand $vcm_cell XCB]
+    return [expr {[dict get $device m] * [mim_plate [dict get $device w] [dict get $device l] $mim]}]
 }
 
 proc hand::cap_corner {corner} {
@@ -144,6 +186,10 @@ proc hand::size {arguments dir} {
     variable spec_vfs
     variable units_per_side
     variable settle_margin
+    variable main_width
+    variable main_length
+    variable bottom_width
+    variable bottom_length
     variable main_fingers
     variable ron_allowance
     variable trim_units
@@ -192,26 +238,42 @@ proc hand::size {arguments dir} {
     set ss [dict get $ops {ss 125}]
     set cgg_max [lindex [extreme [dict map {key op} $ops {dict get $op main_cgg}] max] 1]
 
-    # The held node's extra capacitance depends on the switch and dummy
-    # sizes, and they depend on the capacitor, so the sizing is repeated
-    set bottom_fingers 1
+    # Switches to VCM as drawn, each side's pair on one bootstrapped gate
+    if {$main_width != $bottom_width || $main_length != $bottom_length} {
+        error "hand: the switches to VCM are scaled from the main switch finger,\
+            which must share their W = $bottom_width um and L = $bottom_length um"
+    }
+    set drawn [drawn_switches]
+    set bottom_fingers [dict get $drawn bottom]
+    set reset_fingers [dict get $drawn reset]
+    set cb_vcm [vcm_boot_cap [dict get $mims typical]]
+    set drives [dict create]
+    foreach name {bottom reset} {
+        dict set drives $name [vcm_drive $cb_vcm $cgg_max [expr {2 * [dict get $drawn $name]}] \
+            $vdd $vcm]
+    }
+    set vgs_bottom [dict get $drives bottom vgs]
+    set vgs_reset [dict get $drives reset vgs]
+
+    # Hold capacitor
     set trim_width [schematic_trim]
+    set side [choose_side $temp $target [dict get $mims low] \
+        [list apply {{plate ss fingers width side} {
+            dict get [hand::held_extra $side $plate $ss $fingers $width] total}} \
+            $plate $ss $bottom_fingers $trim_width]]
+    set c_nominal [expr {$units_per_side * [mim_unit $side [dict get $mims typical]]}]
+    set bounds [dict create]
+    set caps [dict create]
+    foreach corner $corners {
+        set c [expr {$units_per_side * [mim_unit $side [dict get $mims [cap_corner $corner]]]}]
+        dict set caps [dict get $corner name] $c
+        dict set bounds [dict get $corner name] [ron_bound $bits $fs $c]
+    }
+
+    # The main switch's fingers and its bootstrap capacitor depend on each
+    # other, so their sizing is repeated
     set vgs_boot [expr {$boot_fraction * $vdd}]
     for {set pass 0} {$pass < 3} {incr pass} {
-
-        # Hold capacitor
-        set side [choose_side $temp $target [dict get $mims low] \
-            [list apply {{plate ss fingers width side} {
-                dict get [hand::held_extra $side $plate $ss $fingers $width] total}} \
-                $plate $ss $bottom_fingers $trim_width]]
-        set c_nominal [expr {$units_per_side * [mim_unit $side [dict get $mims typical]]}]
-        set bounds [dict create]
-        set caps [dict create]
-        foreach corner $corners {
-            set c [expr {$units_per_side * [mim_unit $side [dict get $mims [cap_corner $corner]]]}]
-            dict set caps [dict get $corner name] $c
-            dict set bounds [dict get $corner name] [ron_bound $bits $fs $c]
-        }
 
         # Main switch: the Ron row with the hand allowance, and half the
         # settling budget at the bootstrapped VGS
@@ -235,17 +297,17 @@ proc hand::size {arguments dir} {
             set cboot [expr {$cboot + $boot_step}]
         }
         set vgs_boot [bootstrap_vgs $cboot $cpar $boot_fixed $vdd $vin_high]
+    }
 
-        # Bottom-plate switch: the rest of the settling budget
-        set bottom_fingers 1
-        foreach corner $corners {
-            set name [dict get $corner name]
-            set op [dict get $ops [list [dict get $corner process] [dict get $corner temp]]]
-            set rmain [ron_at [main_ron $op $fingers] [dict get $op main_vth] $vgs_boot]
-            set budget [expr {[dict get $bounds $name] / $settle_margin - $rmain}]
-            set bottom_fingers [expr {max($bottom_fingers,
-                int(ceil(1.0 / ([dict get $op iso_gds] * $budget))))}]
-        }
+    # Bottom-plate fingers the rest of the settling budget needs
+    set bottom_needed 1
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set op [dict get $ops [list [dict get $corner process] [dict get $corner temp]]]
+        set rmain [ron_at [main_ron $op $fingers] [dict get $op main_vth] $vgs_boot]
+        set budget [expr {[dict get $bounds $name] / $settle_margin - $rmain}]
+        set bottom_needed [expr {max($bottom_needed,
+            [fingers_for [vcm_ron $op 1 $vgs_bottom] $budget])}]
     }
 
     # Trim unit of the dummy width over the corners
@@ -260,16 +322,16 @@ proc hand::size {arguments dir} {
     }
     check_trim $units $trim_low $trim_high $trim_tt tt_27
 
-    # Reset switch: the top plate settles to VCM within the hold phase
-    set reset_fingers 1
+    # Reset fingers that settle the top plate to VCM within the hold phase
+    set reset_needed 1
     foreach corner $corners {
         set name [dict get $corner name]
         set op [dict get $ops [list [dict get $corner process] [dict get $corner temp]]]
         set extra [dict get [held_extra $side $plate $op $bottom_fingers $trim_width] total]
-        while {1.0 / ($reset_fingers * [dict get $op iso_gds]) > [reset_bound $bits $fs \
-                [top_node [dict get $caps $name] $extra $op $fingers $reset_fingers]] / $settle_margin} {
-            incr reset_fingers
-        }
+        set bound [reset_bound $bits $fs \
+            [top_node [dict get $caps $name] $extra $op $fingers $reset_fingers]]
+        set reset_needed [expr {max($reset_needed,
+            [fingers_for [vcm_ron $op 1 $vgs_reset] [expr {$bound / $settle_margin}]])}]
     }
 
     # Track path and VCM switches at the crossings, VCM held at its nominal
@@ -281,21 +343,37 @@ proc hand::size {arguments dir} {
             [file join $dir crossing_$name] $vcm] $pair]
         set c [expr {$units_per_side * [mim_unit $side [dict get $mims typical]]}]
         set vgs [bootstrap_vgs $cboot $cpar $boot_fixed $supply $vin_high]
+        set gates [dict map {switch drive} $drives {
+            dict get [vcm_drive $cb_vcm $cgg_max [dict get $drive load] $supply $vcm] vgs}]
         set extra [dict get [held_extra $side $plate $op $bottom_fingers $trim_width] total]
-        dict set crossing_figures $name [track_path $bits $fs $c $extra $op $fingers \
-            $bottom_fingers $reset_fingers $vgs]
-        dict set crossing_figures $name vdd $supply
+        set path [track_path $bits $fs $c $extra $op $fingers $bottom_fingers $reset_fingers \
+            $vgs [dict get $gates bottom] [dict get $gates reset]]
+        dict set path vdd $supply
+        dict set path vgs_bottom [dict get $gates bottom]
+        dict set path vgs_reset [dict get $gates reset]
+        dict set path plain [expr {1.0 / ($bottom_fingers * [dict get $op iso_gds])}]
+        dict set crossing_figures $name $path
     }
 
     return [dict create vdd $vdd vcm $vcm vin_low $vin_low vin_high $vin_high \
         plate $plate side $side c_nominal $c_nominal fingers $fingers \
         needed_fingers $needed_fingers cboot $cboot cpar $cpar vgs_boot $vgs_boot \
+        cgg_max $cgg_max cb_vcm $cb_vcm drives $drives vgs_bottom $vgs_bottom \
+        vgs_reset $vgs_reset bottom_needed $bottom_needed reset_needed $reset_needed \
         bottom_fingers $bottom_fingers trim_width $trim_width ops $ops cox $cox \
         mims $mims corners $corners target $target noise_row $noise_row \
         ron_main_limit $ron_main_limit ron_sampler_limit $ron_sampler_limit \
         trim_low $trim_low trim_high $trim_high trim_tt $trim_tt \
         units $units bounds $bounds reset_fingers $reset_fingers \
         crossings $crossing_figures]
+}
+
+# Fewest fingers of one finger's Ron that meet a Ron budget
+proc hand::fingers_for {finger budget} {
+    if {$budget <= 0} {
+        error [format "hand: no Ron budget is left for the switch (%.4g ohm)" $budget]
+    }
+    return [expr {int(ceil($finger / $budget))}]
 }
 
 # Capacitance of the top plate in hold: the hold capacitor in series with
@@ -313,14 +391,15 @@ proc hand::reset_bound {bits fs ctop} {
     return [expr {(0.5 / $fs - $hold_allowance) / ($bits * log(2.0) * $ctop)}]
 }
 
-# Resistances of the track path and the VCM switches at one bias, the
-# bound of the notes, and the residue of a quarter full-scale step left at
-# the end of the track phase, in LSB
-proc hand::track_path {bits fs c extra op fingers bottom_fingers reset_fingers vgs} {
+# Resistances of the track path and the VCM switches at one bias, each
+# switch at its bootstrapped VGS, the bound of the notes, and the residue of
+# a quarter full-scale step left at the end of the track phase, in LSB
+proc hand::track_path {bits fs c extra op fingers bottom_fingers reset_fingers vgs \
+        vgs_bottom vgs_reset} {
     variable track_allowance
     set main   [ron_at [main_ron $op $fingers] [dict get $op main_vth] $vgs]
-    set bottom [expr {1.0 / ($bottom_fingers * [dict get $op iso_gds])}]
-    set reset  [expr {1.0 / ($reset_fingers * [dict get $op iso_gds])}]
+    set bottom [vcm_ron $op $bottom_fingers $vgs_bottom]
+    set reset  [vcm_ron $op $reset_fingers $vgs_reset]
     set total  [expr {$main + $bottom}]
     set bound  [ron_bound $bits $fs $c]
     set tau    [expr {$total * $c}]
@@ -328,4 +407,17 @@ proc hand::track_path {bits fs c extra op fingers bottom_fingers reset_fingers v
     set ctop   [top_node $c $extra $op $fingers $reset_fingers]
     return [dict create main $main bottom $bottom reset $reset total $total bound $bound \
         residue $residue reset_bound [reset_bound $bits $fs $ctop] vth [dict get $op iso_vth]]
+}
+
+# Least ratio of bound to resistance over a dict name -> track path
+# figures, as {name ratio}; a path at or past its bound fails
+proc hand::track_margin {paths} {
+    set margins [dict map {name path} $paths {expr {[dict get $path bound] / [dict get $path total]}}]
+    set least [extreme $margins min]
+    if {[lindex $least 1] <= 1.0} {
+        set path [dict get $paths [lindex $least 0]]
+        error [format "hand: the track path at %s is %.0f ohm, past its bound of %.0f ohm" \
+            [lindex $least 0] [dict get $path total] [dict get $path bound]]
+    }
+    return $least
 }

@@ -100,12 +100,43 @@ case hand_trim_schematic {
     expect_equal [hand::schematic_trim] 0.860
 }
 
+# Switches to VCM as drawn, and drawn wrongly
+case hand_switches_schematic {
+    expect_equal [hand::drawn_switches] {bottom 12 reset 2}
+}
+proc sampler_with {from to} {
+    set text [hand::read_text [file join $::root cells sampler.spice]]
+    set changed [string map [list $from $to] $text]
+    if {$changed eq $text} {
+        error "the schematic has no '$from' to change"
+    }
+    return $changed
+}
+case hand_switches_unequal {
+    set text [sampler_with "VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=12\nXMBN" \
+        "VCM        VCM        sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 m=11\nXMBN"]
+    must_fail {hand::drawn_switches $text} {XMBP and XMBN of sampler have 11 and 12 fingers}
+    set text [sampler_with "W=1.5 L=0.15 m=2\n\n" "W=1.5 L=0.15 m=3\n\n"]
+    must_fail {hand::drawn_switches $text} {XMRP and XMRN of sampler have 2 and 3 fingers}
+}
+case hand_switches_garbled {
+    set text [sampler_with "W=1.5 L=0.15 m=2\n\n" "W=1.5 L=0.15 m=2x\n\n"]
+    must_fail {hand::drawn_switches $text} {XMRN of sampler has m='2x', not a number}
+    set text [sampler_with "W=1.5 L=0.15 m=2\n\n" "W=1.5 L=0.15 m=1.5\n\n"]
+    must_fail {hand::drawn_switches $text} {XMRN of sampler has m = 1.5, not a whole number}
+    set text [sampler_with "W=1.5 L=0.15 m=2\n\n" "W=1.0 L=0.15 m=2\n\n"]
+    must_fail {hand::drawn_switches $text} {XMRN of sampler is W = 1.0 um, L = 0.15 um, not W = 1.5 um}
+    set text [sampler_with "XMRN" "XMRX"]
+    must_fail {hand::drawn_switches $text} {no instance XMRN in the schematic of sampler}
+}
+
 # ----------------------------------------------------------------------------
 # Relations callable on their own
 # ----------------------------------------------------------------------------
 
 case hand_sourced_quietly {
-    foreach name {pedestal pedestal_slope op_charge channel_charge trim_unit bootstrap_vgs noise_in main} {
+    foreach name {pedestal pedestal_slope op_charge channel_charge trim_unit bootstrap_vgs noise_in main
+                  vcm_drive vcm_ron charge_at charge_slope track_margin fingers_for} {
         if {[info procs hand::$name] eq ""} {
             error "hand::$name is not defined"
         }
@@ -124,6 +155,77 @@ case hand_bootstrap_relation {
     expect_equal [format %.4f [hand::bootstrap_vgs 300e-15 25e-15 10e-15 1.8 1.15]] 1.6262
     must_fail {hand::ron_at 50 0.75 0.7} {does not exceed VTH}
 }
+
+# Gate drive of the switches to VCM: Cg = 24 x 1.5 fF + 10 fF = 46 fF, so
+# VGS = (400 x 1.8 - 46 x 0.9)/446 V
+case hand_vcm_drive_relation {
+    set drive [hand::vcm_drive 400e-15 1.5e-15 24 1.8 0.9]
+    expect_equal [format %.1f [expr {[dict get $drive cg] * 1e15}]] 46.0
+    expect_equal [format %.4f [dict get $drive vgs]] 1.5215
+    expect_equal [format %.4f [dict get [hand::vcm_drive 400e-15 1.5e-15 24 1.62 0.9] vgs]] 1.3601
+}
+case hand_mim_plate {
+    expect_equal [format %.2f [expr {[hand::mim_plate 15 13 {area 2.0 perimeter 0.19}] * 1e15}]] 400.64
+    expect_equal [hand::mim_plate 8.35 8.35 {area 2.0 perimeter 0.19}] \
+        [hand::mim_unit 8.35 {area 2.0 perimeter 0.19}]
+}
+case hand_vcm_boot_cap {
+    set device [handsim::device hand vcmboost XCB]
+    set mim [hand::mim typical]
+    expect_equal [hand::vcm_boot_cap $mim] \
+        [expr {[dict get $device m] * [hand::mim_plate [dict get $device w] [dict get $device l] $mim]}]
+}
+
+# Ron scaled by overdrive from VGS = 1.8 V, VTH shifted by a moved body
+case hand_ron_at_shifted {
+    expect_equal [format %.2f [hand::ron_at 50 0.75 1.5]] 70.00
+    expect_equal [format %.2f [hand::ron_at 50 0.75 1.5 0.85]] 80.77
+    hand::ron_at 50 0.75 0.8501 0.85
+    must_fail {hand::ron_at 50 0.75 0.8499 0.85} {VGS 0.850 V does not exceed VTH 0.850 V}
+    must_fail {hand::ron_at 50 0.75 0.85 0.85} {does not exceed VTH}
+}
+
+# 1.3 fC at 1.5 V and 1.8 fC at 1.8 V
+case hand_charge_line {
+    set op {fit_qd -0.6e-15 fit_qs -0.7e-15 main_qd -0.9e-15 main_qs -0.9e-15}
+    expect_equal [format %.4g [hand::charge_slope $op]] 1.667e-15
+    expect_equal [format %.4g [hand::charge_at $op 1.65]] 1.55e-15
+    expect_equal [format %.4g [hand::charge_at $op 1.5]] 1.3e-15
+    must_fail {hand::charge_at {fit_qd 0.6e-15 fit_qs 0.7e-15 main_qd -0.9e-15 main_qs -0.9e-15} 1.6} \
+        {channel charge of fit is negative}
+}
+
+# Fingers for a budget: just inside and just past a whole count
+case hand_fingers_for {
+    expect_equal [hand::fingers_for 100.0 50.0] 2
+    expect_equal [hand::fingers_for 100.0 49.99] 3
+    expect_equal [hand::fingers_for 100.0 100.01] 1
+    must_fail {hand::fingers_for 100.0 0.0} {no Ron budget is left}
+    must_fail {hand::fingers_for 100.0 -5.0} {no Ron budget is left}
+}
+
+# Least margin in both orders, and a path just past its bound
+case hand_track_margin_orders {
+    set first {a {bound 1000.0 total 100.0} b {bound 1000.0 total 200.0}}
+    set second {b {bound 1000.0 total 200.0} a {bound 1000.0 total 100.0}}
+    expect_equal [hand::track_margin $first] {b 5.0}
+    expect_equal [hand::track_margin $second] {b 5.0}
+}
+case hand_track_margin_past {
+    hand::track_margin {a {bound 1000.0 total 999.9}}
+    must_fail {hand::track_margin {a {bound 1000.0 total 200.0} b {bound 1000.0 total 1000.1}}} \
+        {track path at b is 1000 ohm, past its bound of 1000 ohm}
+    must_fail {hand::track_margin {a {bound 1000.0 total 1000.0}}} {past its bound}
+    must_fail {hand::track_margin {}} {no values}
+}
+
+# Crossings of the VCM switches
+case hand_crossings {
+    expect_equal [dict keys $hand::crossings] {ss_m40 ff_125_1v62 tt_m40_1v62 ss_m40_1v62}
+    expect_equal [dict get $hand::crossings tt_m40_1v62] {process tt temp -40 vdd 1.62}
+    expect_equal [dict get $hand::crossings ss_m40_1v62] {process ss temp -40 vdd 1.62}
+}
+
 case hand_body_effect_flat {
     must_fail {hand::body_effect 0.75 0.74 0.80 0.9} {does not rise}
 }
@@ -261,6 +363,40 @@ case hand_ktc_band_short {
     set short [string map {"dec 20 1m 1T" "dec 20 1m 100Meg"} $text]
     must_fail {hand::ktc_check 398.15 1e-12 [file join $hand_dir short] $short} {holds .* % of the noise power|differ by}
 }
+
+# Bootstrapped gate of the bottom-plate switches and their Ron against the
+# sampler's Ron bench at tt_27, schematic
+case hand_vcm_against_bench {
+    set result [hand::vcm_check [file join $hand_dir vcm]]
+    dict with result {}
+    puts [format "      VDD - VGS hand %.4f V, bench %.4f V, error %+.1f %%" \
+        $hand_loss $bench_loss [expr {100 * $error_loss}]]
+    puts [format "      bottom-plate Ron hand %.2f ohm, bench %.2f ohm, error %+.1f %%" \
+        $hand_ron $bench_ron [expr {100 * $error_ron}]]
+}
+
+# Bench output of the two figures
+proc vcm_output {vgs ron} {
+    return "vgs_bottom = $vgs\nron_bottom = $ron"
+}
+agree_limits hand_vcm_loss [list apply {{hand bench} {
+    hand::vcm_compare [dict create loss $hand ron 50.0] [vcm_output [expr {1.8 - $bench}] 50.0] 1.8
+}}] 0.3
+agree_limits hand_vcm_ron [list apply {{hand bench} {
+    hand::vcm_compare [dict create loss 0.3 ron $hand] [vcm_output 1.5 $bench] 1.8
+}}] 50.0
+case hand_vcm_figure_missing {
+    must_fail {hand::vcm_compare {loss 0.3 ron 50.0} "vgs_bottom = 1.5" 1.8} {no 'ron_bottom = value' line}
+    must_fail {hand::vcm_compare {loss 0.3 ron 50.0} "ron_bottom = 50.0" 1.8} {no 'vgs_bottom = value' line}
+}
+case hand_vcm_figure_garbled {
+    must_fail {hand::vcm_compare {loss 0.3 ron 50.0} [vcm_output 1.5x 50.0] 1.8} {'1.5x' is not a number}
+    must_fail {hand::vcm_compare {loss 0.3 ron 50.0} [vcm_output 1.5 nan] 1.8} {'nan' is not a number}
+}
+case hand_vcm_gate_above_supply {
+    must_fail {hand::vcm_compare {loss 0.3 ron 50.0} [vcm_output 1.81 50.0] 1.8} {must be positive}
+}
+
 case hand_agree_limits {
     hand::agree x 1.249 1.0
     hand::agree x 0.751 1.0
@@ -278,7 +414,11 @@ case hand_script_document {
     if {![string match "This file is generated by hand/analysis.tcl*" $text]} {
         error "the first line does not say that the script generated it"
     }
-    foreach needed {{| ss_125_caplow |} {| ff_m40_caphigh |} {Jitter bound}} {
+    foreach needed {{| ss_125_caplow |} {| ff_m40_caphigh |} {Jitter bound}
+                    {VCM gate drive of the bottom-plate switches (XBOOSTB)}
+                    {VCM gate drive of the reset switches (XBOOSTR)}
+                    {VCM switches at tt_m40_1v62, VDD = 1.62 V} {VCM switches at ss_m40_1v62, VDD = 1.62 V}
+                    {bootstrapped by vcmboost}} {
         if {[string first $needed $text] < 0} {
             error "the document has no '$needed'"
         }

@@ -69,18 +69,22 @@ The sampler is sized for B = 10, VFS = 1.0 V differential, fs = 50 MS/s, VDD = 1
 | Bootstrap capacitor at one tenth | same relation, Vin = 1.15 V | Cb = 30 fF, VGS = 0.767 V, Ron at ss_125 1112 ohm |
 | Booster first-edge split, tt_27 | C1 VDD/(C1 + Cn), both nodes precharged to VDD - VTH, Cn the gates on the rising node | 1.668 V (C1 53.0 fF, Cn 4.2 fF) |
 | Protection device peak VDS, tt_27 | Vin + VGS - P, discharge node P lifted in subthreshold through a track phase | 1.297 V at Vin = 1.15 V (P 1.477 V, Cp 1.8 fF) |
-| Bottom-plate switch | body tied to source, settling within the bound | W = 1.50 um x 12 fingers, L = 0.15 um |
-| Bottom-plate switch Ron | operating point at VDS = 0 | 354 ohm at fs_m40, 2684 ohm at fs_m40 with the body at VSS |
-| Reset switch | body at VCM, top plate to half an LSB in the hold phase less 3 ns, Ron within 1/3 of the bound | W = 1.50 um x 2 fingers, L = 0.15 um, 2125 ohm at fs_m40 |
-| Track path, series R | main switch bootstrapped plus bottom-plate switch, against R << 0.72/(fs C B) | 401 ohm at fs_m40, bound 1206 ohm there |
-| VCM switches at ss_m40, VDD = 1.8 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 297 ohm, reset 1783 ohm (bound 8424 ohm), main 50 ohm, track path 347 ohm against the bound 1206 ohm (3.48 times below it), residue 9.3e-08 LSB at the end of track |
-| VCM switches at ff_125_1v62, VDD = 1.62 V, VCM = 0.90 V | operating point at VDS = 0, main switch at its bootstrapped VGS | bottom-plate 600 ohm, reset 3599 ohm (bound 8696 ohm), main 77 ohm, track path 677 ohm against the bound 1206 ohm (1.78 times below it), residue 0.0037 LSB at the end of track |
-| Pedestal per side, tt_27 | (Q/2 + Cov VDD)/(C + Cextra), Q from the operating point | 8.19 mV (channel half 2.08 mV, overlap 6.10 mV) |
-| Largest pedestal per side | over the corners | 9.52 mV at ss_125_caplow |
+| VCM gate drive of the bottom-plate switches (XBOOSTB) | VGS = (Cb VDD - Cg VCM)/(Cb + Cg), Cg = 24 switch fingers of the largest Cgg plus the allowance | Cb = 400.6 fF (MiM W = 15 um, L = 13 um), Cg = 47.0 fF (Cgg 1.54 fF, allowance 10 fF), VGS = 1.516 V at VDD = 1.80 V, 1.355 V at 1.62 V |
+| VCM gate drive of the reset switches (XBOOSTR) | VGS = (Cb VDD - Cg VCM)/(Cb + Cg), Cg = 4 switch fingers of the largest Cgg plus the allowance | Cb = 400.6 fF (MiM W = 15 um, L = 13 um), Cg = 16.2 fF (Cgg 1.54 fF, allowance 10 fF), VGS = 1.695 V at VDD = 1.80 V, 1.522 V at 1.62 V |
+| Bottom-plate switch | body tied to source, as drawn, against the fingers that the rest of the settling budget needs | W = 1.50 um x 12 fingers, L = 0.15 um, 3 needed |
+| Bottom-plate switch Ron | main switch finger's triode Ron scaled by overdrive to the bootstrapped VGS, VDS = 0 | 78 ohm at ss_125, 52.8 ohm at tt_27, 95 ohm at ss_125 with the body at VSS |
+| Reset switch | body at VCM, as drawn, top plate to half an LSB in the hold phase less 3.5 ns, Ron within 1/3 of the bound | W = 1.50 um x 2 fingers, L = 0.15 um, 1 needed, 384 ohm at ss_125, 257 ohm at tt_27 |
+| Track path, series R | main switch bootstrapped plus bottom-plate switch, against R << 0.72/(fs C B) | 161 ohm at ss_125, bound 1206 ohm there |
+| VCM switches at ss_m40, VDD = 1.8 V, VCM = 0.90 V | each switch at its bootstrapped VGS, VDS = 0 | bottom-plate 47.9 ohm at VGS = 1.516 V (297 ohm with its gate at VDD), reset 228 ohm at VGS = 1.695 V (bound 7822 ohm), main 50 ohm, track path 98 ohm against the bound 1206 ohm (12.36 times below it), residue 7.2e-32 LSB at the end of track |
+| VCM switches at ff_125_1v62, VDD = 1.62 V, VCM = 0.90 V | each switch at its bootstrapped VGS, VDS = 0 | bottom-plate 73.6 ohm at VGS = 1.355 V (600 ohm with its gate at VDD), reset 357 ohm at VGS = 1.522 V (bound 8075 ohm), main 77 ohm, track path 151 ohm against the bound 1206 ohm (8.01 times below it), residue 4.7e-20 LSB at the end of track |
+| VCM switches at tt_m40_1v62, VDD = 1.62 V, VCM = 0.90 V | each switch at its bootstrapped VGS, VDS = 0 | bottom-plate 54.7 ohm at VGS = 1.355 V (2721 ohm with its gate at VDD), reset 252 ohm at VGS = 1.522 V (bound 7989 ohm), main 55 ohm, track path 110 ohm against the bound 1206 ohm (10.97 times below it), residue 4.3e-28 LSB at the end of track |
+| VCM switches at ss_m40_1v62, VDD = 1.62 V, VCM = 0.90 V | each switch at its bootstrapped VGS, VDS = 0 | bottom-plate 62.5 ohm at VGS = 1.355 V (5555 ohm with its gate at VDD), reset 285 ohm at VGS = 1.522 V (bound 7914 ohm), main 63 ohm, track path 125 ohm against the bound 1206 ohm (9.63 times below it), residue 1.9e-24 LSB at the end of track |
+| Pedestal per side, tt_27 | (Q/2 + Cov (VCM + VGS))/(C + Cextra), Q at the bootstrapped VGS from the operating points | 14.39 mV (channel half 6.20 mV, overlap 8.19 mV) |
+| Largest pedestal per side | over the corners | 16.48 mV at ss_125_caplow |
 | Trim dummy | body at VSS, width of the schematic (sized by the pedestal bench), unit within 0.5 to 1 mV, at least 0.6 mV at tt_27 | W = 0.86 um, L = 0.15 um a unit, units 1, 2, 4 and 8 |
 | Trim unit | (Q + 2 Cov VDD)/(C + Cextra), Q from the operating point | 0.629 mV at ff_m40_caphigh to 0.805 mV at ss_125_caplow, 0.699 mV at tt_27 |
 | Trim range | 15 units each way | at least 9.4 mV |
-| Untrimmed differential pedestal | mismatch of the bottom-plate switches and the arrays, tt_27, slope Cgg/(2(C + Cextra)) per volt of VTH | 0.030 mV rms with independent fingers (mult), 0.102 mV rms with the fingers as one instance (m) |
+| Untrimmed differential pedestal | mismatch of the bottom-plate switches and the arrays, tt_27, slope (dQ/dVGS)/(2(C + Cextra)) per volt of VTH | 0.041 mV rms with independent fingers (mult), 0.140 mV rms with the fingers as one instance (m) |
 | Jitter bound | dt << 1/(2^B pi fs) | 6.22 ps |
 
 ## 5. Corners
@@ -89,32 +93,34 @@ The table below gives the figures at each characterisation corner. The hold capa
 
 | Corner | T (K) | C (pF) | Cextra (fF) | vn out (uV) | vn in (uV) | Ron main (ohm) | Ron bootstrapped (ohm) | Ron bottom (ohm) | Ron reset (ohm) | Track path R (ohm) | Pedestal (mV) | Trim unit (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_m40 | 233.15 | 1.194 | 114.3 | 70.2 | 76.9 | 36.4 | 44.1 | 207 | 1244 | 251 | 7.85 | 0.671 |
-| tt_27 | 300.15 | 1.194 | 113.6 | 79.6 | 87.2 | 46.3 | 55.6 | 201 | 1209 | 257 | 8.19 | 0.699 |
-| tt_125 | 398.15 | 1.194 | 113.6 | 91.7 | 100.4 | 61.4 | 72.7 | 210 | 1259 | 283 | 8.68 | 0.739 |
-| ss_m40 | 233.15 | 1.194 | 115.1 | 70.1 | 76.9 | 40.7 | 49.7 | 297 | 1783 | 347 | 7.45 | 0.632 |
-| ss_27 | 300.15 | 1.194 | 114.3 | 79.6 | 87.2 | 52.1 | 63.0 | 264 | 1585 | 327 | 7.80 | 0.660 |
-| ss_125 | 398.15 | 1.194 | 115.1 | 91.6 | 100.5 | 69.4 | 82.6 | 257 | 1543 | 340 | 8.29 | 0.700 |
-| ff_m40 | 233.15 | 1.194 | 112.8 | 70.2 | 76.8 | 32.5 | 39.3 | 150 | 902 | 190 | 8.26 | 0.714 |
-| ff_27 | 300.15 | 1.194 | 112.8 | 79.6 | 87.2 | 41.1 | 49.1 | 157 | 941 | 206 | 8.59 | 0.741 |
-| ff_125 | 398.15 | 1.194 | 113.4 | 91.7 | 100.4 | 54.2 | 64.0 | 174 | 1042 | 238 | 9.08 | 0.779 |
-| sf_m40 | 233.15 | 1.194 | 112.5 | 70.2 | 76.8 | 34.9 | 41.9 | 140 | 841 | 182 | 8.20 | 0.709 |
-| sf_27 | 300.15 | 1.194 | 112.0 | 79.7 | 87.1 | 44.3 | 52.7 | 149 | 895 | 202 | 8.53 | 0.736 |
-| sf_125 | 398.15 | 1.194 | 112.5 | 91.7 | 100.4 | 58.5 | 68.8 | 165 | 992 | 234 | 9.02 | 0.776 |
-| fs_m40 | 233.15 | 1.194 | 115.2 | 70.1 | 76.9 | 38.0 | 46.7 | 354 | 2125 | 401 | 7.51 | 0.639 |
-| fs_27 | 300.15 | 1.194 | 115.2 | 79.6 | 87.2 | 48.6 | 59.0 | 299 | 1792 | 358 | 7.85 | 0.665 |
-| fs_125 | 398.15 | 1.194 | 116.0 | 91.6 | 100.5 | 64.6 | 77.3 | 283 | 1697 | 360 | 8.35 | 0.704 |
-| ss_125_caplow | 398.15 | 1.024 | 115.1 | 98.3 | 109.3 | 69.4 | 82.6 | 257 | 1543 | 340 | 9.52 | 0.805 |
-| ff_m40_caphigh | 233.15 | 1.369 | 112.8 | 65.9 | 71.3 | 32.5 | 39.3 | 150 | 902 | 190 | 7.28 | 0.629 |
+| tt_m40 | 233.15 | 1.194 | 114.3 | 70.2 | 76.9 | 36.4 | 44.1 | 42 | 203 | 86 | 14.10 | 0.671 |
+| tt_27 | 300.15 | 1.194 | 113.6 | 79.6 | 87.2 | 46.3 | 55.6 | 53 | 257 | 108 | 14.39 | 0.699 |
+| tt_125 | 398.15 | 1.194 | 113.6 | 91.7 | 100.4 | 61.4 | 72.7 | 68 | 338 | 141 | 14.81 | 0.739 |
+| ss_m40 | 233.15 | 1.194 | 115.1 | 70.1 | 76.9 | 40.7 | 49.7 | 48 | 228 | 98 | 13.62 | 0.632 |
+| ss_27 | 300.15 | 1.194 | 114.3 | 79.6 | 87.2 | 52.1 | 63.0 | 60 | 290 | 123 | 13.92 | 0.660 |
+| ss_125 | 398.15 | 1.194 | 115.1 | 91.6 | 100.5 | 69.4 | 82.6 | 78 | 384 | 161 | 14.34 | 0.700 |
+| ff_m40 | 233.15 | 1.194 | 112.8 | 70.2 | 76.8 | 32.5 | 39.3 | 37 | 181 | 77 | 14.61 | 0.714 |
+| ff_27 | 300.15 | 1.194 | 112.8 | 79.6 | 87.2 | 41.1 | 49.1 | 46 | 228 | 96 | 14.89 | 0.741 |
+| ff_125 | 398.15 | 1.194 | 113.4 | 91.7 | 100.4 | 54.2 | 64.0 | 60 | 298 | 124 | 15.29 | 0.779 |
+| sf_m40 | 233.15 | 1.194 | 112.5 | 70.2 | 76.8 | 34.9 | 41.9 | 40 | 194 | 82 | 14.50 | 0.709 |
+| sf_27 | 300.15 | 1.194 | 112.0 | 79.7 | 87.1 | 44.3 | 52.7 | 50 | 245 | 102 | 14.79 | 0.736 |
+| sf_125 | 398.15 | 1.194 | 112.5 | 91.7 | 100.4 | 58.5 | 68.8 | 64 | 321 | 133 | 15.20 | 0.776 |
+| fs_m40 | 233.15 | 1.194 | 115.2 | 70.1 | 76.9 | 38.0 | 46.7 | 45 | 214 | 92 | 13.72 | 0.639 |
+| fs_27 | 300.15 | 1.194 | 115.2 | 79.6 | 87.2 | 48.6 | 59.0 | 57 | 271 | 116 | 14.00 | 0.665 |
+| fs_125 | 398.15 | 1.194 | 116.0 | 91.6 | 100.5 | 64.6 | 77.3 | 73 | 358 | 150 | 14.42 | 0.704 |
+| ss_125_caplow | 398.15 | 1.024 | 115.1 | 98.3 | 109.3 | 69.4 | 82.6 | 78 | 384 | 161 | 16.48 | 0.805 |
+| ff_m40_caphigh | 233.15 | 1.369 | 112.8 | 65.9 | 71.3 | 32.5 | 39.3 | 37 | 181 | 77 | 12.88 | 0.629 |
 
 ## 6. Notes
 
-The bottom-plate switch has its body tied to its source, because with the body at VSS its source at VCM raises VTH to 0.88 V at tt_27 and the switch barely conducts (2684 ohm at fs_m40 for the same size). The trim dummies keep their body at VSS, where their channel is weak and the overlap charge, which varies little over the corners, sets the unit.
+The gates of the switches to VCM are bootstrapped by vcmboost, because at -40 C and VDD = 1.62 V a gate at VDD leaves them a VGS of 0.72 V against a VTH of 0.828 V at ss_m40_1v62, where the bottom-plate switch would be 5555 ohm. The track path stays 7.51 times below the bound at the worst of the corners and crossings (ss_125), and the residue of a quarter full-scale step at the end of track is at most 1e-18 LSB.
 
-The channel charge of the bottom-plate switch and of the trim dummies is the sum of the drain and source charges of the kit's capacitance model at the on-bias. That model inverts the channel well below the current threshold VTH, so WLCox(VGS - VTH) would give about half the charge of a bottom-plate finger and a fifth of a dummy's. The gate of the bottom-plate switch falls in about 0.1 ns, faster than the held node can follow through the switch, so the overlap couples the whole gate swing onto the held node.
+The switches to VCM have their body tied to their source, because with the body at VSS the source at VCM raises VTH to 0.88 V at tt_27, and the bottom-plate switch would be 95 ohm at ss_125 against 78 ohm. The trim dummies keep their body at VSS, where their channel is weak and the overlap charge, which varies little over the corners, sets the unit.
 
-The switches to VCM keep a gate at VDD. The track path stays 1.78 times below the bound at the worst of the corners and crossings (ff_125_1v62), and the residue of a quarter full-scale step at the end of track is at most 0.0037 LSB, so no VCM switch needs a boosted gate.
+The Ron and channel charge of a switch to VCM are those of the main switch finger, which has the same size, the same body at source and its source at 0.9 V. The Ron is the finger's triode Ron at VGS = 1.8 V scaled by overdrive. The charge is the sum of the drain and source charges of the kit's capacitance model, taken linear in VGS through its values at VGS = 1.5 and 1.8 V, and the trim dummies' charge is read from the same model at their own on-bias. That model inverts the channel well below the current threshold VTH, so at the dummies' bias (VGS = 0.90 V, VTH = 0.894 V at tt_27) WLCox(VGS - VTH) would give 3 % of their charge, while at the bottom-plate switch's bootstrapped VGS it gives 115 % of it.
+
+The pedestal relation takes the gate as falling faster than the held node can follow through the switch, so that half the channel charge and the overlap over the whole gate swing land on the held node. With the bootstrapped gate the bottom-plate switch's Ron C on the held node is 69 ps at tt_27, which is no longer short against the gate's fall from VCM + VGS to VCM + VTH (about 0.12 ns in the schematic at tt_27), so part of that charge returns to VCM and the relation reads high.
 
 The kit's model draws one VTH offset for each instance of nfet_01v8, so a switch written with m = N fingers has the mismatch of a single finger. Written with mult = N, each finger is drawn on its own, which is the physical case.
 
-The fixed part of the bootstrap gate node (Cfix) is an allowance until the bootstrapped switch is extracted. The held node's extra capacitance takes the metal 3 plate of the array on the held node, which is the larger of the two plates' parasitics, as drawn with its MiM enclosure and the stub across its channel. Its routing is the drawn wiring of one side (210.9 um of 0.5 um metal 2, 43.1 um of 1.0 um metal 3, 26.4 um of 0.5 um metal 3, 6.8 um of 0.3 um metal 2), each wire's metal taken to substrate over its area and both edges.
+The fixed part of the bootstrap gate node (Cfix) is an allowance until the bootstrapped switch is extracted, and the gate node of the VCM gate drive takes the same allowance. The held node's extra capacitance takes the metal 3 plate of the array on the held node, which is the larger of the two plates' parasitics, as drawn with its MiM enclosure and the stub across its channel. Its routing is the drawn wiring of one side (210.9 um of 0.5 um metal 2, 43.1 um of 1.0 um metal 3, 26.4 um of 0.5 um metal 3, 6.8 um of 0.3 um metal 2), each wire's metal taken to substrate over its area and both edges.
