@@ -58,7 +58,9 @@ CLOADN OUTN   0     50f
 * Runs
 * ----------------------------------------------------------------------------
 
-.options reltol=1e-5 vntol=1e-7
+* Tolerances ten times looser than the pedestal deck's, which only the
+* trimmed pedestal needs; they leave a numerical spur floor near -90 dBc.
+.options reltol=1e-4 vntol=1e-6
 .csparam period      = {period}
 .csparam settle      = {settle}
 .csparam samples     = {samples}
