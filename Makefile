@@ -7,7 +7,7 @@ KIT      ?= sky130
 MAGIC    ?= magic
 TCLSH    ?= tclsh
 SIGNOFF  ?= signoff
-JOBS     ?= 2
+JOBS     ?= $(shell nproc 2>/dev/null || echo 2)
 
 export PDK_ROOT
 

@@ -115,7 +115,7 @@ The table below lists every finding with its failing case, its fix and the test 
      - high
      - Switches to VCM with their body at VSS have 0.02 V of overdrive at tt_27 and none at ss_m40.
      - The VCM switches keep their body at their source, their Ron is printed at ss_m40 and at the low-supply crossing, a switch that misses gets a boosted gate, and the trim unit is sized from overlap charge.
-     - ``make hand`` sizes the bottom-plate switch (12 fingers) and the reset switch (2 fingers) with their bodies at VCM, and prints their Ron at every corner and at the crossings ss_m40 and ff_125 at 1.62 V. The track path stays 1.82 times below its bound at the worst of them (677 ohm at ff_125 at 1.62 V), so no gate is boosted. The sampler's ``ron`` bench reads the bottom-plate switch at 156 to 261 ohm at the sign-off corners and 298 and 585 ohm at those crossings (``signoff sim signoff/sampler_crossings.toml pedestal ron --corner ss_m40,ff_125_1v62,sf_125 --schematic --samples 0``). The same command runs the pedestal bench at ss_m40, where each side's pedestal is 7.92 mV, the unit 0.675 mV, ``residue_span`` 0.339 mV and ``trim_range`` 10.13 mV. The crossing run of the extracted sampler waits for the layout (``eupsamplecells:run:crossings``).
+     - ``make hand`` prints the Ron of the bottom-plate switch (12 fingers) and the reset switch (2 fingers), bodies at VCM, at every corner and at the crossings ss_m40, and ff_125, tt_m40 and ss_m40 at 1.62 V. With its gate at VDD the bottom-plate switch is 5555 ohm at ss_m40 at 1.62 V, so both pairs of switches to VCM have a bootstrapped gate drive (``vcmboost``), with which the track path stays at least 7.51 times below its bound over the corners and crossings. The FFT bench on the extracted sampler gives 83.19 to 88.81 dB at those crossings and 85.13 dB at sf_125 (``signoff sim signoff/sampler_crossings.toml fft`` at commit 0f4549c).
    * - S6
      - high
      - At the first clock edge with empty capacitors the booster nodes split by up to 2 VDD and forward-bias a p-well.

@@ -2,7 +2,7 @@
 
 ## 1. Budget
 
-A CI run must end within 60 minutes on a two-core machine. The target split is 5 minutes for the layouts and the own tests, 5 minutes for the sign-off runs of the primitives and the bootstrapped switch, and 40 minutes for the sampler with its planted faults. Every ngspice run uses one thread, and `make test` runs each sign-off with `-j 2`, so two simulations run side by side. Where the total grows past 40 minutes for the sampler, the benches get shorter, never the corners or the samples.
+A CI run must end within 60 minutes, and the plan sets that budget for a two-core machine. The target split is 5 minutes for the layouts and the own tests, 5 minutes for the sign-off runs of the primitives and the bootstrapped switch, and 40 minutes for the sampler with its planted faults. Every ngspice run uses one thread, and `make test` runs each sign-off with as many jobs as the machine has cores (`JOBS`, from `nproc`), so that many simulations run side by side. Where the total grows past 40 minutes for the sampler, the benches get shorter, never the corners or the samples.
 
 ## 2. Simulation speed
 
@@ -17,6 +17,15 @@ The table below gives the measured wall time of one ngspice thread for one run a
 | sampler, extracted with R and C | `ron` | 22.5 | 1077 | 48 | the same with `parasitics = "rc"` |
 | sampler, extracted with R and C | `ron`, three corners side by side | 22.5 | 1385 | 62 | `signoff sim signoff/sampler_rc.toml ron -j 3` at commit 89d5f3a |
 | bootswitch, extracted with R and C | `ron` | 22.5 | 35.7 | 1.59 | ngspice on the deck of `signoff sim signoff/bootswitch.toml ron --corner tt_27` |
+
+The rows below compare the extracted sampler with the gate drives of the switches to VCM against the layout of commit fb16500, each pair run side by side on the same machine, which was loaded with other runs, so only their ratio is given. Both were made on a working copy of branch i19-boost before commit 91e589a, whose gate drives differ from the committed ones only in the sizes of their delay chain.
+
+| Bench | Periods | CPU time with the gate drives (s) | CPU time at fb16500 (s) | Ratio | Made by |
+|---|---|---|---|---|---|
+| `ron` at tt_27 | 22.5 | 90.5 | 69.6 | 1.30 | ngspice with `rusage all` on the decks of `signoff sim signoff/sampler.toml ron --corner tt_27` |
+| `fft` at tt_27, code 0 only | 22 | 163.9 | 113.4 | 1.45 | the same on the deck of the FFT bench cut to 22 periods |
+
+At tt_27 the FFT bench's three codes with the gate drives took 531 s of CPU time at reltol 1e-4 against 864 s at reltol 1e-5 (ngspice on the FFT deck of `signoff run signoff/sampler.toml` with its tolerance line edited) and gave an SFDR of 89.12 against 95.06 dB, so the FFT deck keeps reltol 1e-4 and the pedestal deck alone keeps 1e-5.
 
 The extracted sampler with wire resistance holds 8847 resistors and runs 25 times slower than with capacitance only. The earlier projection from the bootstrapped switch's ratio (11.6 s a period) was too low by a factor of four.
 
@@ -43,10 +52,10 @@ The table below counts the simulated clock periods of one run of `signoff/sample
 
 ## 4. Measured time
 
-`signoff run signoff/sampler.toml -j 2` at commit 89d5f3a, on the layout extracted with capacitance only, took 24 min 13 s on two cores (spec 1207 s, faults 245 s). The 1233 built periods at 1.9 s a period come to 39 CPU minutes, or 20 minutes on two cores, which agrees with the spec's 1207 s. With wire resistance the same periods at 48 s would take about 8.2 hours on two cores, so the sampler is signed off with capacitance only (`tool:` row `sampler:pex`), and `signoff/sampler_rc.toml` runs the Ron and pedestal benches with wire resistance by hand.
+`signoff run signoff/sampler.toml -j 8` at commit 0f4549c, with the gate drives of the switches to VCM, took 19 min 6 s on eight cores and 77 CPU minutes (spec 604 s, faults 542 s). The planted faults run one after another, so their 542 s does not shrink with more cores. With wire resistance the sampler simulates about 25 times slower, so the sampler is signed off with capacitance only (`tool:` row `sampler:pex`), and `signoff/sampler_rc.toml` runs the Ron and pedestal benches with wire resistance by hand.
 
-The last whole CI run before the layout, `.ci/run` on a clean clone at commit 4a4de41, took 1962 s, of which the sampler's sign-off on its schematic took about 9 minutes. The first whole CI run with the sampler on its layout, `.ci/run` on a clean clone at commit cdec65b, took 2872 s (47.9 minutes) on this machine, with other runs beside it. In it the own tests passed 501 cases, and the sampler's sign-off took spec 1220 s and faults 232 s. The benches not built yet would add about 378 periods, or about 6 minutes on two cores, which leaves about 6 minutes of the 60.
+`.ci/run` on a clean clone of branch i19-boost at commit 0f4549c, with `make test` still running each sign-off with `-j 2`, was stopped once the sampler's sign-off had started. Up to then it took 21 min for the own tests (553 cases), 5 min for the primitives and 11 min 17 s for the bootstrapped switch (spec 506 s, faults 171 s), with three other simulations beside it for its first 18 minutes. On two cores the sampler's sign-off would take about 43 minutes (68 CPU minutes of spec on two jobs, and the faults one after another), so the whole run would take about 80 minutes on a two-core machine. `make test` therefore gives each sign-off as many jobs as the machine has cores.
 
 ## 5. Measurements still owed
 
-The periods of the benches that are not built yet are the plan's, not measured. Once they are built the CI run is near its 60 minutes, and the benches, not the corners or the samples, must then get shorter.
+The plan's budget of 60 minutes on a two-core machine is not met. Most of the excess lies outside the sampler (own tests, primitives and the bootstrapped switch, about 37 minutes against the 10 minutes of the target split), and the sampler's own 43 minutes on two cores are 3 minutes over its 40, after the FFT deck's tolerance was relaxed to the plan's. The periods of the benches that are not built yet are the plan's, not measured, and once they are built the benches, not the corners or the samples, must get shorter.
