@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-The sampler is a differential bottom-plate track-and-hold for a 10-bit converter at 50 MS/s. Each side samples its input onto a hold capacitor of eight MiM units of 8.35 x 8.35 um through a constant-VGS bootstrapped switch (`bootswitch`). The bottom plate of each hold capacitor is the held output, and a bottom-plate switch of 12 fingers of 1.5 um ties it to VCM in track. In hold the reset switches (2 fingers of 1.5 um) tie both top plates to VCM, so that each held output stands at VCM - a (Vin - VCM) plus its pedestal. A clock generator of static gates makes the track phase, the advanced bottom-plate phase and the hold phase from CLK. The bottom-plate switches open first, the bootstrapped switches next and the reset switches last.
+The sampler is a differential bottom-plate track-and-hold for a 10-bit converter at 50 MS/s. Each side samples its input onto a hold capacitor of eight MiM units of 8.35 x 8.35 um through a constant-VGS bootstrapped switch (`bootswitch`). The bottom plate of each hold capacitor is the held output, and a bottom-plate switch of 12 fingers of 1.5 um ties it to VCM in track. In hold the reset switches (2 fingers of 1.5 um) tie both top plates to VCM, so that each held output stands at VCM - a (Vin - VCM) plus its pedestal. A clock generator of static gates makes the track phase, the advanced bottom-plate phase and the hold phase from CLK. The bottom-plate switches open first, the bootstrapped switches next and the reset switches last. The held output settles only after the reset switches close, late in the hold phase, so it is read at the end of hold.
 
 The switches to VCM have their source and body on VCM, so a gate at VDD would leave them VDD - VCM of drive, 0.72 V at VDD = 1.62 V, which at -40 C barely exceeds their threshold. Their gates are therefore driven by two bootstrapped gate drives (`vcmboost`), one for both bottom-plate switches (BOTTOMG, from the bottom-plate phase) and one for both reset switches (HOLDG, from the hold phase). Each drive holds a 15 x 13 um MiM capacitor, charged to VDD while its phase is low. While its phase is high, the capacitor's bottom plate is lifted to VCM and its top plate is joined to the gates, which then stand near VCM + 0.8 VDD. The drive follows the Abo and Gray topology of the bootstrapped switch with the input tied to VCM. Its charger is a PMOS whose gate is the boosted gate and whose n-well is the capacitor's top plate, and the bottom plate is held at VSS until the top plate has joined the gates. Because the bottom-plate switches open a few gate delays after the bottom-plate phase falls, the trim takes the track phase, which falls later.
 
@@ -21,7 +21,7 @@ The cell has the pins below.
 | CLK | input | high in track, low in hold, 50 MHz |
 | INP, INN | analog | differential input around VCM, 1.0 Vpp differential at full scale |
 | VCM | analog | 0.9 V, common mode of the inputs and of the held outputs |
-| OUTP, OUTN | analog | held outputs, the bottom plates of the hold capacitors |
+| OUTP, OUTN | analog | held outputs, the bottom plates of the hold capacitors, each loaded by 50 fF |
 | TRIMP3 to TRIMP0 | static input | trim word of the positive side, MSB first |
 | TRIMN3 to TRIMN0 | static input | trim word of the negative side, MSB first |
 
@@ -29,7 +29,7 @@ The top cell also labels the top plates TOPP and TOPN, the boosted gates of the 
 
 ## 3. Characteristics
 
-The figures below were made by `signoff run signoff/sampler.toml -j 8` at commit 0f4549c on the extracted layout, with capacitance only (section 8 gives the reason). Ron is read on the positive side by `benches/ron_sampler.sp` with the post `benches/ron.tcl`. The same bench reads the bottom-plate switch's Ron, regressed on the switch's own current (the VCM source's, which in track carries only that switch's current with the negative input at VCM). SFDR is the lowest of the three FFT runs at signed codes -15, 0 and +15 (`benches/fft.sp` with `benches/fft.tcl`, 1.0 Vpp differential at 31/64 fs, 64 samples each read at the end of its hold phase). The trim figures come from the pedestal bench (`benches/pedestal.sp` with `benches/pedestal.tcl`).
+The figures below were made by `signoff run signoff/sampler.toml -j 8` at commit 0f4549c on the extracted layout, with capacitance only (section 8 gives the reason). Ron is read on the positive side by `benches/ron_sampler.sp` with the post `benches/ron.tcl`. The same bench reads the bottom-plate switch's Ron, regressed on the switch's own current (the VCM source's, which in track carries only that switch's current with the negative input at VCM). SFDR is the lowest of the three FFT runs at signed codes -15, 0 and +15 (`benches/fft.sp` with `benches/fft.tcl`, 1.0 Vpp differential at 31/64 fs, 64 samples each read at the end of its hold phase). The trim figures come from the pedestal bench (`benches/pedestal.sp` with `benches/pedestal.tcl`). Every figure is for 50 fF on each held output.
 
 | Corner | Ron max (ohm) | Bottom-plate Ron (ohm) | SFDR at -15 / 0 / +15 (dB) | SFDR (dB) | Trim unit (mV) | residue_span (mV) | trim_range (mV) |
 |---|---|---|---|---|---|---|---|
@@ -190,4 +190,4 @@ The sampler's sign-off of section 3 took 19 min 6 s on eight cores (77 CPU minut
 
 ## 10. Open items
 
-The noise, supply current, stress, feedthrough and jitter benches are not built. The gate drives of the switches to VCM keep every terminal pair below 1.98 V in their own stress bench, but while VDD ramps their charger forward-biases its n-well by up to 0.90 V (section 3.2), which the stress row's 0.5 V limit does not allow, and their stress inside the sampler is not judged, because the sampler's stress bench is not built. The held nodes carry about 1.5 times the extra capacitance that the hand analysis gives from the drawn plate and wiring, and at the drawn 8.35 um unit the hand noise at ss_125 is about 110.7 uV against the 110 uV row (section 6.2). With the bootstrapped gates the hand pedestal per side lies about 29 % above the schematic bench (listed miss `pedestal_hand_corners`). The FFT bench was not run with wire resistance, and the runs with wire resistance of section 8 were made before the gate drives. The symbol, LEF and behavioural model views do not exist. Each of these that the specification names is a row of `signoff/pending`.
+The noise, supply current, stress, feedthrough and jitter benches are not built. The stress row fails on the extracted sampler: in clocked operation the outputs of the hold-delay inverters are kicked below VSS, and the PMOS that they drive see more than 1.98 V from gate to body at tt_27, ss_125 and ff_m40. The gate drives of the switches to VCM keep every terminal pair below 1.98 V in their own stress bench, but while VDD ramps their charger forward-biases its n-well by up to 0.90 V (section 3.2), which the stress row's 0.5 V limit does not allow, and their stress inside the sampler is not judged, because the sampler's stress bench is not built. The held nodes carry about 1.5 times the extra capacitance that the hand analysis gives from the drawn plate and wiring, and at the drawn 8.35 um unit the hand noise at ss_125 is about 110.7 uV against the 110 uV row (section 6.2). With the bootstrapped gates the hand pedestal per side lies about 29 % above the schematic bench (listed miss `pedestal_hand_corners`). The FFT bench was not run with wire resistance, and the runs with wire resistance of section 8 were made before the gate drives. The symbol, LEF and behavioural model views do not exist. Each of these that the specification names is a row of `signoff/pending`.
