@@ -337,6 +337,41 @@ proc boot::upper_devices {row x_pull y_pull x_pmos y_pmos} {
 }
 
 # ----------------------------------------------------------------------------
+# Phases
+# ----------------------------------------------------------------------------
+
+# EN down to the bottom plate switch M6 past the inverter gate of M4, and
+# PU and PD from the chain's top edge over it on metal 3, one level each,
+# into the gate bars of the pull-down and of the discharge device M10 from
+# the left
+proc boot::phase_wiring {chain x_en pull} {
+    set pin_y [mid_y [dict get $chain EN]]
+    vertical m2 $x_en [mid_y [port M6 G]] [expr {$pin_y - 1.7}]
+    via 1 $x_en [mid_y [port M4 G]]
+
+    set x_pu [expr {[left [port $pull B]] - 0.55}]
+    set x_pd [expr {[left [port M10 B]] - 0.45}]
+    foreach {name x level} [list $pull $x_pu 0.85 M10 $x_pd 0] {
+        set y [mid_y [port $name G]]
+        vertical m2 $x $y [expr {$pin_y - $level}]
+        via 1 $x $y
+        lassign [port $name G] x1 y1
+        paint::rect m1 [expr {$x - 0.16}] $y1 $x1 [top [port $name G]]
+    }
+
+    foreach {net x level} [list PD $x_pd 0 PU $x_pu 0.85 EN $x_en 1.7] {
+        set pin [dict get $chain $net]
+        set px [mid_x $pin]
+        set py [mid_y $pin]
+        set y [expr {$py - $level}]
+        via 2 $px $py
+        vertical m3 $px $py $y
+        horizontal m3 $px $x $y
+        via 2 $x $y
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 
@@ -506,33 +541,7 @@ proc build_cell {} {
     # Phases
     # ------------------------------------------------------------------------
 
-    # EN down past the inverter gate to the bottom plate switch
-    set pin_y [boot::mid_y [dict get $chain EN]]
-    boot::vertical m2 $x_en [boot::mid_y [boot::port M6 G]] [expr {$pin_y - 1.7}]
-    boot::via 1 $x_en [boot::mid_y [boot::port M4 G]]
-
-    # PU and PD each into its pull-down's gate bar from the left
-    set x_pu [expr {[boot::left [boot::port M12 B]] - 0.55}]
-    set x_pd [expr {[boot::left [boot::port M10 B]] - 0.45}]
-    foreach {name x level} [list M12 $x_pu 0.85 M10 $x_pd 0] {
-        set y [boot::mid_y [boot::port $name G]]
-        boot::vertical m2 $x $y [expr {$pin_y - $level}]
-        boot::via 1 $x $y
-        lassign [boot::port $name G] x1 y1
-        paint::rect m1 [expr {$x - 0.16}] $y1 $x1 [boot::top [boot::port $name G]]
-    }
-
-    # The three phases over the chain on metal 3, one level each
-    foreach {net x level} [list PD $x_pd 0 PU $x_pu 0.85 EN $x_en 1.7] {
-        set pin [dict get $chain $net]
-        set px [boot::mid_x $pin]
-        set py [boot::mid_y $pin]
-        set y [expr {$py - $level}]
-        boot::via 2 $px $py
-        boot::vertical m3 $px $py $y
-        boot::horizontal m3 $px $x $y
-        boot::via 2 $x $y
-    }
+    boot::phase_wiring $chain $x_en M12
 
     # PHH straight down to C1's bottom plate; PHT down the kit's capacitor
     # space above C1, then over to C2's

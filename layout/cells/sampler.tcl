@@ -143,16 +143,58 @@ proc sampler::mirror {box} {
     return [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
 }
 
-# Box of the bootstrapped switch cell in the frame of the P side
-proc sampler::boot_box {box} {
+# Box of the left copy of a placed cell, in this cell's coordinates
+proc sampler::cell_box {prefix box} {
     lassign $box x1 y1 x2 y2
-    set dx [get boot_dx]
-    set dy [get boot_dy]
+    set dx [get ${prefix}_dx]
+    set dy [get ${prefix}_dy]
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-proc sampler::boot_pin {name} {
-    return [boot_box [lindex [dict get [get boot_pins] $name] 0]]
+proc sampler::cell_pin {prefix name} {
+    return [cell_box $prefix [lindex [dict get [get ${prefix}_pins] $name] 0]]
+}
+
+# Keep a cell just built: its pins, rings, wells and bounding box
+proc sampler::keep_cell {prefix} {
+    keep ${prefix}_pins  $paint::ports
+    keep ${prefix}_rings $prim::rings
+    keep ${prefix}_wells $prim::wells
+    set prim::rings {}
+    set prim::wells {}
+    select top cell
+    set step [kit::rule grid]
+    keep ${prefix}_bbox [lmap value [box values] {expr {$value * $step}}]
+}
+
+# Place a kept cell either side of the axis, gap apart with its bottom at
+# y and the right copy mirrored, and note its rings and wells in this
+# cell's coordinates
+proc sampler::place_pair {prefix cell gap y} {
+    lassign [get ${prefix}_bbox] bx1 by1 bx2 by2
+    keep ${prefix}_dx [expr {-$gap / 2.0 - $bx2}]
+    keep ${prefix}_dy [expr {$y - $by1}]
+    set width [expr {$bx2 - $bx1}]
+    foreach x [list [expr {-$gap / 2.0 - $width}] [expr {$gap / 2.0}]] mirrored {0 1} {
+        set x [paint::units $x]
+        set yy [paint::units $y]
+        box values $x $yy $x $yy
+        getcell $cell
+        if {$mirrored} {
+            sideways
+        }
+    }
+    foreach ring [get ${prefix}_rings] {
+        lassign $ring pin type
+        set inner [cell_box $prefix [lrange $ring 2 5]]
+        set outer [cell_box $prefix [lrange $ring 6 9]]
+        prim::note_ring $pin $type $inner $outer
+        prim::note_ring $pin $type [mirror $inner] [mirror $outer]
+    }
+    foreach well [get ${prefix}_wells] {
+        lassign $well kind box
+        lappend prim::wells [list $kind [cell_box $prefix $box]] [list $kind [mirror [cell_box $prefix $box]]]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -165,110 +207,23 @@ proc sampler::build_boot {} {
     set boot::gate_strap 0
     paint::new_cell bootswitch
     boot::build_cell
-    keep boot_pins  $paint::ports
-    keep boot_rings $prim::rings
-    keep boot_wells $prim::wells
     keep boot_strap $boot::strap_box
-    set prim::rings {}
-    set prim::wells {}
-    select top cell
-    set step [kit::rule grid]
-    keep boot_bbox [lmap value [box values] {expr {$value * $step}}]
-}
-
-# Place the cell once a side, the N side mirrored, and note its ring and
-# wells in this cell's coordinates
-proc sampler::place_boot {} {
-    variable boot_gap
-    lassign [get boot_bbox] bx1 by1 bx2 by2
-    set y [get boot_bottom]
-    keep boot_dx [expr {-$boot_gap / 2.0 - $bx2}]
-    keep boot_dy [expr {$y - $by1}]
-    set width [expr {$bx2 - $bx1}]
-    foreach side {P N} x [list [expr {-$boot_gap / 2.0 - $width}] [expr {$boot_gap / 2.0}]] {
-        set x [paint::units $x]
-        set yy [paint::units $y]
-        box values $x $yy $x $yy
-        getcell bootswitch
-        if {$side eq "N"} {
-            sideways
-        }
-    }
-    foreach ring [get boot_rings] {
-        lassign $ring pin type
-        set inner [boot_box [lrange $ring 2 5]]
-        set outer [boot_box [lrange $ring 6 9]]
-        prim::note_ring $pin $type $inner $outer
-        prim::note_ring $pin $type [mirror $inner] [mirror $outer]
-    }
-    foreach well [get boot_wells] {
-        lassign $well kind box
-        lappend prim::wells [list $kind [boot_box $box]] [list $kind [mirror [boot_box $box]]]
-    }
+    keep_cell boot
 }
 
 # ----------------------------------------------------------------------------
 # Gate drive cells
 # ----------------------------------------------------------------------------
 
-# Build the cell and keep its pins, ring and wells. The switch's device
-# boxes are kept aside, because this cell's generator shares their store.
+# Build the cell and keep it. The switch's device boxes are kept aside,
+# because this cell's generator shares their store.
 proc sampler::build_boost {} {
     set kept $boot::devices
     set boot::devices [dict create]
     paint::new_cell vcmboost
     vboost::build_cell
     set boot::devices $kept
-    keep boost_pins  $paint::ports
-    keep boost_rings $prim::rings
-    keep boost_wells $prim::wells
-    set prim::rings {}
-    set prim::wells {}
-    select top cell
-    set step [kit::rule grid]
-    keep boost_bbox [lmap value [box values] {expr {$value * $step}}]
-}
-
-# Box of the gate drive cell on the left, in this cell's coordinates
-proc sampler::boost_box {box} {
-    lassign $box x1 y1 x2 y2
-    set dx [get boost_dx]
-    set dy [get boost_dy]
-    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
-}
-
-proc sampler::boost_pin {name} {
-    return [boost_box [lindex [dict get [get boost_pins] $name] 0]]
-}
-
-# Place the cell once a side, the right one mirrored, and note its ring
-# and wells in this cell's coordinates
-proc sampler::place_boost {} {
-    variable boost_gap
-    variable boost_drop
-    lassign [get boost_bbox] bx1 by1 bx2 by2
-    keep boost_dx [expr {-$boost_gap / 2.0 - $bx2}]
-    keep boost_dy [expr {-$boost_drop - $by2}]
-    set width [expr {$bx2 - $bx1}]
-    set y [expr {-$boost_drop - ($by2 - $by1)}]
-    foreach side {left right} x [list [expr {-$boost_gap / 2.0 - $width}] [expr {$boost_gap / 2.0}]] {
-        box values [paint::units $x] [paint::units $y] [paint::units $x] [paint::units $y]
-        getcell vcmboost
-        if {$side eq "right"} {
-            sideways
-        }
-    }
-    foreach ring [get boost_rings] {
-        lassign $ring pin type
-        set inner [boost_box [lrange $ring 2 5]]
-        set outer [boost_box [lrange $ring 6 9]]
-        prim::note_ring $pin $type $inner $outer
-        prim::note_ring $pin $type [mirror $inner] [mirror $outer]
-    }
-    foreach well [get boost_wells] {
-        lassign $well kind box
-        lappend prim::wells [list $kind [boost_box $box]] [list $kind [mirror [boost_box $box]]]
-    }
+    keep_cell boost
 }
 
 # ----------------------------------------------------------------------------
@@ -515,7 +470,7 @@ proc sampler::side {side} {
     boot::via 1 $x [boot::mid_y [dict get $bottom G]]
     boot::vertical m2 $x [boot::mid_y [dict get $bottom G]] $bottom_level
     boot::via 2 $x $bottom_level
-    set x_riser [boot::mid_x [boost_pin GATE]]
+    set x_riser [boot::mid_x [cell_pin boost GATE]]
     boot::horizontal m3 [expr {min($x, $x_riser)}] 0 $bottom_level 0.4
     set x [boot::mid_x [dict get $reset G]]
     boot::via 1 $x [boot::mid_y [dict get $reset G]]
@@ -543,9 +498,9 @@ proc sampler::side {side} {
     # ------------------------------------------------------------------------
 
     set y_out [expr {$side eq "P" ? [get y_top_P] : [get y_top_N]}]
-    set clk [boot_pin CLK]
+    set clk [cell_pin boot CLK]
     set y_clk [expr {[lindex [get boot_bbox] 3] + [get boot_dy] + 0.9}]
-    set vss [boot_pin VSS]
+    set vss [cell_pin boot VSS]
     set y_vss [boot::mid_y $vss]
     # VDD onto the cell's ring where no pin of the cell leaves
     set y_vdd [expr {[get boot_dy] + 10.0}]
@@ -577,19 +532,19 @@ proc sampler::side {side} {
     # Gate drive cell: VSS from the bundle over the channel, VDD from the
     # bundle onto its ring
     variable level_vcm
-    set pin [boost_pin VSS]
+    set pin [cell_pin boost VSS]
     set px [boot::mid_x $pin]
     boot::vertical m3 $x_vss $vss_y $level_vcm 0.5
     boot::horizontal m3 $x_vss $px $level_vcm
     boot::vertical m3 $px $level_vcm [boot::mid_y $pin]
     boot::via 2 $px [boot::mid_y $pin]
     set ring [lindex [get boost_rings] 0]
-    set outer [boost_box [lrange $ring 6 9]]
+    set outer [cell_box boost [lrange $ring 6 9]]
     set y [paint::snap [expr {([lindex $outer 1] + [lindex $outer 3]) / 2.0}]]
     boot::vertical m3 $x_vdd $vdd_y $y 0.5
     boot::stack 1 3 $x_vdd $y
     boot::horizontal m1 $x_vdd [expr {[lindex $outer 0] + 0.2}] $y 0.4
-    net_label VDD m1 [boost_pin VDD]
+    net_label VDD m1 [cell_pin boost VDD]
 
     # Top plate up the side to its line over the array
     boot::vertical m4 $x_top $top_level $y_out 0.5
@@ -598,23 +553,23 @@ proc sampler::side {side} {
     # Switch cell: input, output, gate strap and probed nets
     # ------------------------------------------------------------------------
 
-    lassign [boot_pin IN] x1 y1 x2 y2
+    lassign [cell_pin boot IN] x1 y1 x2 y2
     set y [boot::mid_y [list $x1 $y1 $x2 $y2]]
     boot::horizontal m2 $x_pin [expr {$x1 + 0.3}] $y 0.4
     paint::port IN$side m2 [expr {$x_pin - 0.2}] [expr {$y - 0.2}] [expr {$x_pin + 0.6}] [expr {$y + 0.2}]
 
-    lassign [boot_box [boot::port M11 D]] x1 y1 x2 y2
+    lassign [cell_box boot [boot::port M11 D]] x1 y1 x2 y2
     set x [keep drop_x [expr {$x1 + 0.15}]]
     boot::vertical m2 $x [expr {($y1 + $y2) / 2.0}] $y_out
     boot::stack 2 4 $x $y_out
 
-    set strap [boot_box [get boot_strap]]
+    set strap [cell_box boot [get boot_strap]]
     paint::rect m2 {*}$strap
     lassign $strap x1 y1 x2 y2
     net_label XBOOT${side}_GATE m2 [list $x2 $y1 [expr {$x2 + 0.3}] $y2]
-    net_label XBOOT${side}_CTOP m1 [boot_box [boot::port M8 S]]
-    net_label XBOOT${side}_CBOTTOM m1 [boot_box [boot::port M9 S]]
-    net_label VDD m1 [boot_pin VDD]
+    net_label XBOOT${side}_CTOP m1 [cell_box boot [boot::port M8 S]]
+    net_label XBOOT${side}_CBOTTOM m1 [cell_box boot [boot::port M9 S]]
+    net_label VDD m1 [cell_pin boot VDD]
 }
 
 # ----------------------------------------------------------------------------
@@ -625,7 +580,9 @@ proc build_cell {} {
     sampler::build_boot
     sampler::build_boost
     paint::new_cell sampler
-    sampler::place_boost
+    lassign [sampler::get boost_bbox] - by1 - by2
+    sampler::place_pair boost vcmboost $sampler::boost_gap \
+        [expr {-$sampler::boost_drop - ($by2 - $by1)}]
 
     # Gate row, switch island and array with its ring
     set clock [sampler::clock_row]
@@ -637,7 +594,7 @@ proc build_cell {} {
     sampler::keep y_top_P $y_top_p
     sampler::keep y_top_N [expr {$y_top_p + 1.2}]
     sampler::keep boot_bottom [expr {$y_top_p + 2.7}]
-    sampler::place_boot
+    sampler::place_pair boot bootswitch $sampler::boot_gap [sampler::get boot_bottom]
 
     # Both sides
     paint::placed 0 0 {} {sampler::side P}
@@ -665,7 +622,7 @@ proc build_cell {} {
 
     # Bottom plate and hold phases down over the gate row to the gate drive
     # cells, the bottom plate's on the left and the hold's on the right
-    set phi [sampler::boost_pin PHI]
+    set phi [sampler::cell_pin boost PHI]
     set y_phase $sampler::level_phase
     foreach net {BOTTOM HOLD} sign {1 -1} {
         set box [dict get $clock $net]
@@ -680,7 +637,7 @@ proc build_cell {} {
 
     # Boosted phases up over the gate row on metal 4 to their levels, the
     # hold's line as wide as the bottom plate's
-    set gate [sampler::boost_pin GATE]
+    set gate [sampler::cell_pin boost GATE]
     set gy [boot::mid_y $gate]
     foreach net {BOTTOMG HOLDG} sign {1 -1} level {level_bottom level_hold} {
         set x [expr {$sign * [boot::mid_x $gate]}]
@@ -695,7 +652,7 @@ proc build_cell {} {
     boot::horizontal m3 [expr {-$reach}] $reach [sampler::get level_hold] 0.4
 
     # VCM down the axis on metal 4 to a line over both gate drive cells
-    set vcm [sampler::boost_pin VCM]
+    set vcm [sampler::cell_pin boost VCM]
     set vx [expr {[lindex $vcm 2] - 0.15}]
     set loop [lindex [dict get $island B] 0]
     set y_loop [expr {[lindex $loop 1] + 0.3}]

@@ -296,33 +296,7 @@ proc build_cell {} {
     # Phases
     # ------------------------------------------------------------------------
 
-    # EN down past the inverter gate to the plate switch
-    set pin_y [boot::mid_y [dict get $chain EN]]
-    boot::vertical m2 $x_en [boot::mid_y [boot::port M6 G]] [expr {$pin_y - 1.7}]
-    boot::via 1 $x_en [boot::mid_y [boot::port M4 G]]
-
-    # PU and PD each into its pull-down's gate bar from the left
-    set x_pu [expr {[boot::left [boot::port MB1 B]] - 0.55}]
-    set x_pd [expr {[boot::left [boot::port M10 B]] - 0.45}]
-    foreach {name x level} [list MB1 $x_pu 0.85 M10 $x_pd 0] {
-        set y [boot::mid_y [boot::port $name G]]
-        boot::vertical m2 $x $y [expr {$pin_y - $level}]
-        boot::via 1 $x $y
-        lassign [boot::port $name G] x1 y1
-        paint::rect m1 [expr {$x - 0.16}] $y1 $x1 [boot::top [boot::port $name G]]
-    }
-
-    # The three phases over the chain on metal 3, one level each
-    foreach {net x level} [list PD $x_pd 0 PU $x_pu 0.85 EN $x_en 1.7] {
-        set pin [dict get $chain $net]
-        set px [boot::mid_x $pin]
-        set py [boot::mid_y $pin]
-        set y [expr {$py - $level}]
-        boot::via 2 $px $py
-        boot::vertical m3 $px $py $y
-        boot::horizontal m3 $px $x $y
-        boot::via 2 $x $y
-    }
+    boot::phase_wiring $chain $x_en MB1
 
     # ------------------------------------------------------------------------
     # Supplies and pins
