@@ -336,6 +336,22 @@ proc boot::upper_devices {row x_pull y_pull x_pmos y_pmos} {
     paint::rect m1 $x2 $y1 [expr {$x_en + 0.85}] $y2
 }
 
+# Places of the devices above the island: the pull-downs level with the
+# chain's VSS rail over the bottom plate devices, the PMOS the kit's space
+# plus lift above the deep n-well, and the capacitor-to-gate PMOS an n-well
+# space inside the ring; returns x_pull y_pull x_pmos y_pmos
+proc boot::upper_places {row chain_y deep_x2 deep_y2 margin lift} {
+    set x_pull [expr {[left [dict get $row plate]] + 1.18}]
+    set y_pull [expr {$chain_y + [kit::rule route_gap] + 0.5}]
+    set depth [expr {-[dict get [prim::bus_stack 1.25 0.5] bar_bot]}]
+    set y_pmos [paint::snap [expr {$deep_y2 + [kit::rule nwell_dnwell_space] \
+        + [kit::rule nwell_pdiff_encl] + $depth + $lift}]]
+    set xtot [dict get [prim::finger_plan 0 0.15 4] xtot]
+    set x_pmos [paint::snap [expr {$deep_x2 + $margin - [kit::rule nwell_space] \
+        - [kit::rule nwell_pdiff_encl] - $xtot}]]
+    return [list $x_pull $y_pull $x_pmos $y_pmos]
+}
+
 # ----------------------------------------------------------------------------
 # Phases
 # ----------------------------------------------------------------------------
@@ -402,18 +418,8 @@ proc build_cell {} {
     set chain [boot::place $chain_x $chain_y prim::phase_chain]
     set chain_top [expr {$chain_y + [dict get $chain height]}]
 
-    # Devices above the island: pull-downs level with the chain's VSS rail
-    # over the bottom plate devices, PMOS the kit's space above the deep
-    # n-well, the capacitor-to-gate PMOS an n-well space inside the ring
-    set x_pull [expr {[boot::left [dict get $row plate]] + 1.18}]
-    set y_pull [expr {$chain_y + [kit::rule route_gap] + 0.5}]
-    set depth [expr {-[dict get [prim::bus_stack 1.25 0.5] bar_bot]}]
-    set y_pmos [paint::snap [expr {$deep_y2 + [kit::rule nwell_dnwell_space] \
-        + [kit::rule nwell_pdiff_encl] + $depth + 0.1}]]
-    set xtot [dict get [prim::finger_plan 0 0.15 4] xtot]
-    set x_pmos [paint::snap [expr {$deep_x2 + $margin - [kit::rule nwell_space] \
-        - [kit::rule nwell_pdiff_encl] - $xtot}]]
-    boot::upper_devices $row $x_pull $y_pull $x_pmos $y_pmos
+    # Devices above the island
+    boot::upper_devices $row {*}[boot::upper_places $row $chain_y $deep_x2 $deep_y2 $margin 0.1]
     set x_x  [dict get $row x_x]
     set x_en [dict get $row x_en]
 

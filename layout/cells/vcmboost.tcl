@@ -184,16 +184,9 @@ proc build_cell {} {
     set chain [boot::shifted [paint::placed 0 $chain_y [vboost::unnamed] $chain_script] 0 $chain_y]
     set chain_top [expr {$chain_y + [dict get $chain height]}]
 
-    # Devices above the island
-    set x_pull [expr {[boot::left [dict get $row plate]] + 1.18}]
-    set y_pull [expr {$chain_y + [kit::rule route_gap] + 0.5}]
-    set depth [expr {-[dict get [prim::bus_stack 1.25 0.5] bar_bot]}]
-    set y_pmos [paint::snap [expr {$deep_y2 + [kit::rule nwell_dnwell_space] \
-        + [kit::rule nwell_pdiff_encl] + $depth + 0.35}]]
-    set xtot [dict get [prim::finger_plan 0 0.15 4] xtot]
-    set x_pmos [paint::snap [expr {$deep_x2 + $margin - [kit::rule nwell_space] \
-        - [kit::rule nwell_pdiff_encl] - $xtot}]]
-    vboost::upper_devices $row $x_pull $y_pull $x_pmos $y_pmos
+    # Devices above the island. The PMOS row sits higher than the switch's,
+    # clear of the pull-downs, which this cell's taller chain foot lifts.
+    vboost::upper_devices $row {*}[boot::upper_places $row $chain_y $deep_x2 $deep_y2 $margin 0.35]
     set x_x  [dict get $row x_x]
     set x_en [dict get $row x_en]
 
